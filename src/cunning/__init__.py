@@ -1,0 +1,1 @@
+"""Parameterised layout primitives for IHP SG13G2"""

@@ -1,0 +1,86 @@
+"""Current mirror and current DAC generators"""
+
+import re
+
+from .devices import DeviceError, Mos
+
+PATTERNS = {"ABBA", "AB", "ABAB", "BAAB"}
+
+
+def parse_ratio(text):
+    match = re.fullmatch(r"(\d+):(\d+)", text or "")
+    if not match or int(match.group(1)) < 1 or int(match.group(2)) < 1:
+        raise DeviceError(f"ratio {text!r} is not of the form N:M with whole numbers of at least 1")
+    return int(match.group(1)), int(match.group(2))
+
+
+def mirror_order(ratio, pattern):
+    """Sequence of input (A) and output (B) units for a pattern.
+
+    ABBA and BAAB are palindromes with the named unit at the ends and an odd unit in the
+    middle, so both centroids coincide; ABAB alternates; AB puts the units side by side.
+    """
+    a_units, b_units = parse_ratio(ratio)
+    if pattern not in PATTERNS:
+        raise DeviceError(f"unknown pattern {pattern!r}; known: {', '.join(sorted(PATTERNS))}")
+    if pattern in ("ABBA", "BAAB"):
+        if a_units % 2 and b_units % 2:
+            raise DeviceError(f"pattern {pattern} cannot hold the ratio {ratio}: one count must be even")
+        outer, inner = ("A", "B") if pattern == "ABBA" else ("B", "A")
+        counts = {"A": a_units, "B": b_units}
+        middle = outer if counts[outer] % 2 else ""
+        half_outer = outer * (counts[outer] // 2)
+        half_inner = inner * (counts[inner] // 2)
+        if counts[inner] % 2:
+            return half_outer + half_inner + inner + half_inner + half_outer
+        return half_outer + half_inner + middle + half_inner + half_outer
+    if pattern == "ABAB":
+        if a_units != b_units:
+            raise DeviceError(f"pattern ABAB cannot hold the ratio {ratio}: it needs equal counts")
+        return "AB" * a_units
+    return "A" * a_units + "B" * b_units
+
+
+def mirror(prefix, kind, ratio, w, l, pattern, dummies, nets):
+    """Mirror devices in pattern order; nets maps 'in', 'out' and 'rail'."""
+    devices = []
+    order = mirror_order(ratio, pattern)
+    rail = nets["rail"]
+    if dummies:
+        devices.append(Mos(f"{prefix}DL", kind, w, l, rail, rail, rail, rail))
+    counts = {"A": 0, "B": 0}
+    for unit in order:
+        counts[unit] += 1
+        drain = nets["in"] if unit == "A" else nets["out"]
+        devices.append(Mos(f"{prefix}{unit}{counts[unit]}", kind, w, l, drain, nets["in"], rail, rail))
+    if dummies:
+        devices.append(Mos(f"{prefix}DR", kind, w, l, rail, rail, rail, rail))
+    return devices
+
+
+def dac_order(bits):
+    """Bit of each unit cell, spread so that every bit's units straddle the middle."""
+    if not 1 <= bits <= 6:
+        raise DeviceError(f"bits {bits} out of range 1 to 6")
+    order = []
+    for index in range(1, 2 ** bits):
+        low = (index & -index).bit_length() - 1
+        order.append(bits - 1 - low)
+    return order
+
+
+def idac(prefix, bits, unit_w, unit_l, switch_w, switch_l, nets):
+    """Unit cells of a binary DAC: a source on nets['bias'] and a series switch to nets['out'].
+
+    Bit k has 2**k cells, gated by nets['gate'][k]. Returns a list of (source, switch) pairs.
+    """
+    cells = []
+    counts = [0] * bits
+    ground = nets["ground"]
+    for bit in dac_order(bits):
+        counts[bit] += 1
+        inner = f"{prefix.lower()}m{bit}_{counts[bit]}"
+        source = Mos(f"{prefix}U{bit}_{counts[bit]}", "nmos", unit_w, unit_l, inner, nets["bias"], ground, ground)
+        switch = Mos(f"{prefix}W{bit}_{counts[bit]}", "nmos", switch_w, switch_l, nets["out"], nets["gate"][bit], inner, ground)
+        cells.append((source, switch))
+    return cells

@@ -1,0 +1,138 @@
+"""Library core: kit tables, device checks, generators, channel and SPICE writer"""
+
+import pytest
+
+from cunning import devices, kit, layout, primitives, spice
+from cunning.devices import Mos
+
+
+def test_layers_come_from_the_kit():
+    print("Metal1", kit.layer("Metal1"), "Metal3.text", kit.layer("Metal3.text"))
+    assert kit.layer("Metal1") == (8, 0)
+    assert kit.layer("Metal3.text") == (30, 25)
+    with pytest.raises(kit.KitError):
+        kit.layer("NoSuchLayer")
+
+
+def test_rules_come_from_the_kit():
+    assert kit.rule("M1_d") == pytest.approx(0.09)
+    assert kit.rule("nmos_minW") == pytest.approx(0.15)
+    with pytest.raises(kit.KitError):
+        kit.rule("no_such_rule")
+
+
+def test_missing_kit_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(kit.KitError):
+        kit.kit_path("libs.tech", "klayout")
+
+
+@pytest.mark.parametrize("w, l, message", [
+    (0.155, 0.13, "multiple of 10 nm"),
+    (0.1, 0.13, "under the kit minimum"),
+    (0.5, 0.1, "under the kit minimum"),
+    (0.502, 0.13, "5 nm grid"),
+])
+def test_bad_sizes_are_refused(w, l, message):
+    print("refusing", w, l)
+    with pytest.raises(devices.DeviceError, match=message):
+        devices.check_size("nmos", w, l)
+
+
+@pytest.mark.parametrize("w", [0.15, 0.16, 0.3, 0.305])
+def test_good_sizes_pass(w):
+    devices.check_size("pmos", w, 0.13)
+
+
+def test_unknown_kind_is_refused():
+    with pytest.raises(devices.DeviceError):
+        devices.check_size("nokit_fet", 1.0, 0.13)
+
+
+@pytest.mark.parametrize("ratio, pattern, order", [
+    ("1:4", "ABBA", "BBABB"),
+    ("2:4", "ABBA", "ABBBBA"),
+    ("3:4", "ABBA", "ABBABBA"),
+    ("4:1", "BAAB", "AABAA"),
+    ("2:2", "ABAB", "ABAB"),
+    ("1:1", "AB", "AB"),
+])
+def test_mirror_patterns(ratio, pattern, order):
+    got = primitives.mirror_order(ratio, pattern)
+    a_units, b_units = primitives.parse_ratio(ratio)
+    print(ratio, pattern, got)
+    assert got == order
+    assert got.count("A") == a_units and got.count("B") == b_units
+
+
+@pytest.mark.parametrize("ratio, pattern", [("1:3", "ABBA"), ("1:2", "ABAB"), ("1:4", "AABB"), ("0:4", "AB"), ("1-4", "AB")])
+def test_mirror_patterns_that_cannot_be_held(ratio, pattern):
+    with pytest.raises(devices.DeviceError):
+        primitives.mirror_order(ratio, pattern)
+
+
+def test_dac_order_is_binary_and_centred():
+    order = primitives.dac_order(4)
+    print(order)
+    for bit in range(4):
+        places = [index for index, value in enumerate(order) if value == bit]
+        assert len(places) == 2 ** bit
+        assert sum(places) / len(places) == pytest.approx((len(order) - 1) / 2)
+    with pytest.raises(devices.DeviceError):
+        primitives.dac_order(0)
+
+
+def test_subcircuit_writer():
+    devs = [Mos("M1", "nmos", 0.5, 0.13, "y", "a", "vss", "vss"), Mos("M2", "pmos", 1.0, 0.13, "y", "a", "vdd", "vdd")]
+    text = spice.subcircuit("inv", ["a", "y", "vdd", "vss"], devs)
+    print(text)
+    assert ".subckt inv a y vdd vss" in text
+    assert "XM1 y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1" in text
+    assert " m=" not in text
+    with pytest.raises(ValueError):
+        spice.subcircuit("inv", ["a", "z"], devs)
+    with pytest.raises(ValueError):
+        spice.subcircuit("inv", ["a"], devs + devs[:1])
+
+
+def pin(net, x, side):
+    return layout.Pin(net, x, 0, side)
+
+
+def cell_with_pins(pins):
+    cell = layout.Cell("probe", [], [], [])
+    cell.pins = pins
+    return cell
+
+
+def test_tracks_keep_facing_stubs_apart():
+    # A top stub over a bottom stub of another net needs a higher track, in either order of x
+    for bottom_x, top_x in ((0, 100), (100, 0)):
+        cell = cell_with_pins([pin("a", bottom_x, 1), pin("a", 5000, 1), pin("b", top_x, -1), pin("b", 9000, -1)])
+        cell.assign_tracks()
+        print(cell.tracks)
+        assert cell.tracks["b"] > cell.tracks["a"]
+
+
+def test_tracks_are_shared_by_distant_nets():
+    cell = cell_with_pins([pin("a", 0, 1), pin("a", 1000, 1), pin("b", 5000, 1), pin("b", 6000, 1)])
+    cell.assign_tracks()
+    assert cell.tracks["a"] == cell.tracks["b"] == 0
+
+
+def test_tracks_are_not_shared_by_overlapping_nets():
+    cell = cell_with_pins([pin("a", 0, 1), pin("a", 4000, 1), pin("b", 3000, 1), pin("b", 6000, 1)])
+    cell.assign_tracks()
+    assert cell.tracks["a"] != cell.tracks["b"]
+
+
+def test_a_cycle_of_constraints_fails():
+    cell = cell_with_pins([pin("a", 0, 1), pin("b", 0, -1), pin("b", 3000, 1), pin("a", 3000, -1)])
+    with pytest.raises(layout.LayoutError, match="cycle"):
+        cell.assign_tracks()
+
+
+def test_a_group_refuses_the_wrong_device_kind():
+    group = layout.Group("g", [Mos("M1", "pmos", 1.0, 0.13, "y", "a", "vdd", "vdd")], "ptap")
+    with pytest.raises(layout.LayoutError):
+        layout.Cell("bad", [], [group], [])
