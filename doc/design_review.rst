@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and a second reading of the plan
-added three cases. This table keeps each failing case in the project's terms,
+A design review of the plan came before any design work, and a second reading
+of the plan added three cases. This table keeps each failing case in the project's terms,
 how serious it is, what the design does about it, and the test or run that
 covers it. A row whose part is not built yet says so, and the part is listed in
 ``signoff/pending``.

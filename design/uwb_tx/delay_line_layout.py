@@ -121,7 +121,10 @@ def main():
     built.build(layout)
     width, height = built.bbox()
     print(f"delay_line: {len(built.devices())} devices, {built.track_count} tracks, {width:.2f} x {height:.2f} um", file=sys.stderr)
-    layout.write(OUTPUTS["gds"])
+    # Name the format, because the temporary file's suffix does not
+    options = pya.SaveLayoutOptions()
+    options.format = "GDS2"
+    layout.write(OUTPUTS["gds"], options)
     netlist = writer.subcircuit("delay_line", PORTS, built.devices(), "delay line, from its layout generator")
     Path(OUTPUTS["spice"]).write_text(netlist)
 

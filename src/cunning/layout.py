@@ -1,6 +1,6 @@
 """Rows of devices in tap rings, joined by one routing channel"""
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 from . import devices, kit
 from .devices import PITCH
@@ -41,7 +41,6 @@ class Group:
     devices: list
     ring: str = "ptap"
     straps: tuple = ()
-    gaps: dict = field(default_factory=dict)
 
     @property
     def ring_net(self):
@@ -97,7 +96,6 @@ class Cell:
                 x += RING_WIDTH + RING_SIDE_CLEAR
                 start = x
                 for dev in group.devices:
-                    x += group.gaps.get(dev.name, 0)
                     columns, width = devices.footprint(dev)
                     dev.x0 = x
                     dev.columns = {term: x + offset for term, offset in columns.items()}
@@ -112,7 +110,7 @@ class Cell:
         self.pins = []
         for side, row in ((1, self.bottom), (-1, self.top)):
             for group in row:
-                strapped = {net for pair in group.straps for net in [pair]}
+                strapped = set(group.straps)
                 for dev in group.devices:
                     for term, net in dev.nets().items():
                         if term != "g" and (net == group.ring_net or net in strapped):
@@ -254,23 +252,22 @@ class Cell:
                     x = dev.columns[term]
                     self.ubox("Metal1", edge, side, x - half, -dev.w_nm, x + half, -(ring_inner + RING_WIDTH // 2))
 
-        # Strap strips of one net along the back
+        # Strap strips of one net along the back, below every device that the strap passes
         for net in group.straps:
             ends = [(dev, term) for dev in group.devices for term in ("s", "d") if dev.nets()[term] == net]
             if len(ends) < 2:
                 raise LayoutError(f"group {group.name}: strap {net} has fewer than two ends")
             xs = [dev.columns[term] for dev, term in ends]
-            depth = max(dev.w_nm for dev, _ in ends)
+            passed = [dev for dev in group.devices if dev.x0 < max(xs) and dev.x0 + devices.active_right(dev) > min(xs)]
+            depth = max(dev.w_nm for dev in passed)
+            for dev in passed:
+                for term in ("s", "d"):
+                    if min(xs) < dev.columns[term] < max(xs) and dev.nets()[term] == group.ring_net:
+                        raise LayoutError(f"group {group.name}: strap {net} crosses the tie of {dev.name}")
             for dev, term in ends:
                 x = dev.columns[term]
                 self.ubox("Metal1", edge, side, x - half, -dev.w_nm, x + half, -(depth + STRAP[0]))
             self.ubox("Metal1", edge, side, min(xs) - half, -(depth + STRAP[0]), max(xs) + half, -(depth + STRAP[1]))
-            for dev in group.devices:
-                for term in ("s", "d"):
-                    x = dev.columns[term]
-                    if dev.nets()[term] not in (net,) and min(xs) - PITCH < x < max(xs) + PITCH:
-                        if dev.nets()[term] == group.ring_net and min(xs) < x < max(xs):
-                            raise LayoutError(f"group {group.name}: strap {net} crosses the tie of {dev.name}")
         group.ring_inner_back = ring_inner
 
     def draw_ring(self, group, edge):
