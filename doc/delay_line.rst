@@ -99,5 +99,6 @@ Steps grow with the code, as the current falls: at mos_tt from 1.8 ps at
 code 0 to 4.0 ps from code 7 to 8 and 10.4 ps at the top. Over 40 mismatch
 samples at each corner the least step is 1.41 ps (mos_ss, sample 25), from a
 whole ``signoff run signoff/uwb_tx.toml``. A train of three 100 ps pulses spaced
-250 ps does not pass the extracted line at any corner; the schematic passes it
-at 91 to 97 ps. ``doc/design_review.rst`` gives the cause.
+250 ps does not pass the extracted line at any corner. The schematic passes it
+at mos_tt and mos_ff and loses it at mos_ss. ``doc/design_review.rst`` gives
+the cause.

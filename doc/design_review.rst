@@ -109,10 +109,11 @@ Delay line after extraction
 
 The extracted ``delay_line`` is monotonic with margin, but it is slower than
 the timing plan assumes. The stage nets cross the routing channel, which adds
-4 to 6 fF of wiring to each of them, so a starved stage takes 60 to 75 ps at
-the middle code instead of the 35 to 45 ps of the schematic. At every corner
-the three 100 ps pulses of the ``delay`` bench leave no output pulse, while
-the schematic passes them at 91 to 97 ps. The fix lies in the layout of the
+4 to 6 fF of wiring to each of them, so the rising delay at the middle code at
+mos_tt is 222 ps after extraction against 157 ps on the schematic. At every corner
+the three 100 ps pulses of the ``delay`` bench leave no output pulse. The
+schematic passes them at mos_tt (81, 90 and 91 ps) and mos_ff (92, 98 and
+98 ps) but loses them at mos_ss too. The fix lies in the layout of the
 stages (local first-metal wiring between the facing stage devices, or a short
 channel of their own), not in the sizes, and is open.
 

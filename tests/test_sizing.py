@@ -1,6 +1,9 @@
 """Sizing code of the delay line"""
 
 import importlib.util
+import os
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -79,9 +82,6 @@ def test_switch_current_against_a_second_simulation(tmp_path):
     folder = tmp_path / "dc"
     folder.mkdir()
     (folder / "dc.sp").write_text("\n".join(sweep + control) + "\n")
-    import os
-    import shutil
-    import subprocess
     shutil.copy(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
     result = subprocess.run(["ngspice", "-b", "dc.sp"], cwd=folder, capture_output=True, text=True,
                             env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
