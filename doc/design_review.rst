@@ -2,9 +2,9 @@ Design review
 =============
 
 A design review of the plan came before any design work, and a second reading
-of the plan added three cases. This table keeps each failing case in the project's terms,
-how serious it is, what the design does about it, and the test or run that
-covers it. A row whose part is not built yet says so, and the part is listed in
+of the plan added three cases. This table keeps each failing case in the
+project's terms, how serious it is, what the design does about it, and the test
+or run that covers it. A row whose part is not built yet says so, and the part is listed in
 ``signoff/pending``.
 
 First review
@@ -90,7 +90,8 @@ First review
      - A core-minute budget, ``minutes`` on every bench, long solver steps
        between edges, and a timed CI log.
      - ``.ci/run`` prints each step's time. One ``delay`` run takes 3.5 to
-       3.8 s of ngspice on one core at the slowest corner.
+       3.8 s of ngspice on one core: the decks that ``signoff sim`` left for
+       mos_ff and for mos_ss at -20 C and 1.14 V, rerun alone.
    * - R10
      - The kit's bond-pad model is empty, so no bench sees the pad
        capacitance.

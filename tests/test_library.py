@@ -136,3 +136,28 @@ def test_a_group_refuses_the_wrong_device_kind():
     group = layout.Group("g", [Mos("M1", "pmos", 1.0, 0.13, "y", "a", "vdd", "vdd")], "ptap")
     with pytest.raises(layout.LayoutError):
         layout.Cell("bad", [], [group], [])
+
+
+def strapped_cell(order):
+    devs = {
+        "tie": Mos("MT", "nmos", 0.5, 0.13, "vss", "a", "vss", "vss"),
+        "left": Mos("ML", "nmos", 0.5, 0.13, "m", "b", "vss", "vss"),
+        "right": Mos("MR", "nmos", 0.5, 0.13, "y", "c", "m", "vss"),
+    }
+    group = layout.Group("g", [devs[name] for name in order], "ptap", straps=("m",))
+    cell = layout.Cell("probe", [], [group], [])
+    cell.place()
+    group.side = 1
+    cell.ubox = lambda *args: None
+    return cell, group
+
+
+def test_a_strap_between_neighbours_is_drawn():
+    cell, group = strapped_cell(["left", "right", "tie"])
+    cell.draw_backside(group, 0)
+
+
+def test_a_strap_across_a_tie_fails():
+    cell, group = strapped_cell(["left", "tie", "right"])
+    with pytest.raises(layout.LayoutError, match="crosses the tie"):
+        cell.draw_backside(group, 0)

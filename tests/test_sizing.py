@@ -67,16 +67,16 @@ def test_smallest_fails_when_nothing_passes():
 
 def test_missing_ngspice_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
-    lines, probes = sizing.deck("mos_tt", 1.0)
+    lines, probes = sizing.switch_deck("mos_tt")
     with pytest.raises(sizing.SizingError, match="ngspice"):
         sizing.run_op(lines, probes, tmp_path / "run")
 
 
 def test_switch_current_against_a_second_simulation(tmp_path):
     # A dc sweep of the same switch must end on the operating point's current
-    lines, probes = sizing.deck("mos_tt", 1.0)
+    lines, probes = sizing.switch_deck("mos_tt")
     values = sizing.run_op(lines, probes, tmp_path / "op")
-    sweep = [line for line in lines if not line.startswith(("vgp", "vdp", "xsp", "iref", "xref", "vu", "xu"))]
+    sweep = [line for line in lines if not line.startswith(("vgp", "vdp", "xsp"))]
     control = [".control", "set num_threads=1", "dc vgn 0 1.2 0.1", "let last = -i(vdn)[length(i(vdn)) - 1] * 1e6",
                'echo "swept = $&last"', ".endc", ".end"]
     folder = tmp_path / "dc"

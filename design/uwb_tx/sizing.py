@@ -46,17 +46,22 @@ class SizingError(RuntimeError):
     pass
 
 
-def deck(corner, unit_current):
-    """One operating point holding every candidate device of the sweeps."""
-    lines = [f"* sizing sweep {corner}", f".lib {LIBRARY} {corner}", f".temp {CORNERS[corner]}", f"vdd vdd 0 {VDD}"]
-    probes = []
+def header(corner, what):
+    return [f"* {what} {corner}", f".lib {LIBRARY} {corner}", f".temp {CORNERS[corner]}", f"vdd vdd 0 {VDD}"]
 
-    # Stage switches at full gate drive and half-supply drain
+
+def switch_deck(corner):
+    """Stage switches at full gate drive and half-supply drain."""
+    lines = header(corner, "stage switches")
     lines += [f"vgn gn 0 {VDD}", f"vdn dn 0 {VDD / 2}", f"xsn dn gn 0 0 sg13_lv_nmos w={STAGE_SWITCH['nmos_w']}u l={STAGE_SWITCH['l']}u"]
     lines += ["vgp gp 0 0", f"vdp dp 0 {VDD / 2}", f"xsp dp gp vdd vdd sg13_lv_pmos w={STAGE_SWITCH['pmos_w']}u l={STAGE_SWITCH['l']}u"]
-    probes += [("switch_n_ua", "-i(vdn)*1e6"), ("switch_p_ua", "i(vdp)*1e6")]
+    return lines, [("switch_n_ua", "-i(vdn)*1e6"), ("switch_p_ua", "i(vdp)*1e6")]
 
-    # Unit sources against their reference, at two drain voltages
+
+def unit_deck(corner, unit_current):
+    """Unit sources of each candidate length against their reference, at two drain voltages."""
+    lines = header(corner, "unit sources")
+    probes = []
     for index, length in enumerate(UNIT_L_CHOICES):
         ref = f"r{index}"
         lines.append(f"iref{index} vdd {ref} {REFERENCE_UNITS * unit_current}u")
@@ -69,7 +74,8 @@ def deck(corner, unit_current):
 
 
 def diode_deck(corner, current):
-    lines = [f"* diode sweep {corner}", f".lib {LIBRARY} {corner}", f".temp {CORNERS[corner]}", f"vdd vdd 0 {VDD}"]
+    """PMOS and NMOS diodes of each candidate width at the largest DAC current."""
+    lines = header(corner, "diodes")
     probes = []
     for index, width in enumerate(PMOS_DIODE_CHOICES):
         lines += [f"ip{index} p{index} 0 {current}u", f"xp{index} p{index} p{index} vdd vdd sg13_lv_pmos w={width}u l={DIODE_L}u"]
@@ -145,7 +151,7 @@ def size(workdir):
     switches = {}
     units = {}
     for corner in CORNERS:
-        lines, probes = deck(corner, 1.0)
+        lines, probes = switch_deck(corner)
         switches[corner] = run_op(lines, probes, workdir / f"switch_{corner}")
     stage_ua = STARVE_FRACTION * switches["mos_tt"]["switch_p_ua"]
     dac_max_ua = stage_ua / PMOS_MIRROR_RATIO
@@ -154,7 +160,7 @@ def size(workdir):
     # Unit length: the shortest for which the DAC node's drift over one code moves the
     # current of all units that are on by less than a tenth of a unit
     for corner in CORNERS:
-        lines, probes = deck(corner, unit_ua)
+        lines, probes = unit_deck(corner, unit_ua)
         units[corner] = run_op(lines, probes, workdir / f"unit_{corner}")
 
     def unit_flat(length, corner):
