@@ -1,15 +1,22 @@
 Delay line
 ==========
 
-``delay_line`` delays a logic edge by an amount set by a 4-bit code. Two
-current-starved inverters, each followed by a restoring inverter, carry the
-signal from ``in`` to ``out``. Their starving devices mirror the current of a
-binary DAC of unit sources on ``vbn`` beside an always-on base of twelve
-units. A set code bit switches its units off, so the delay rises with the code.
-A diode-connected PMOS takes the DAC current and starves the pull-ups, and a
-copy of it feeds an NMOS diode that starves the pull-downs, so both edges are
-delayed alike. MOS capacitors hold the two starving gates against the kick of
-the switching stages.
+``delay_line`` delays the rising edge of a strobe by an amount set by a 4-bit
+code. The rising edge of ``in`` turns on a switch above an NMOS starve device,
+which discharges the stage node ``y0`` at a current set by the code, and a
+restoring inverter turns that slow ramp into the rising edge of ``out``. The
+falling edge of ``in`` resets ``y0`` through a PMOS, so ``out`` falls within
+about 150 ps and the line is ready for the next strobe. The node between the
+switch and the starve device is pulled to ground by the starve device between
+strobes, so every node is at a defined voltage when an edge arrives.
+
+The starve device mirrors the current of a binary DAC on ``vbn``. The DAC has
+64 always-on unit fingers and a bit k of 2^k unit fingers behind a switch on
+its inverted bit, so a set code bit switches its units off and the delay
+rises with the code. A PMOS diode takes the DAC current, and a copy of twice
+its size feeds the NMOS diode on which the starve device sits. Every DAC and
+mirror device is built from identical fingers, because the current per width
+of these devices changes with the finger width.
 
 Ports
 -----
@@ -22,20 +29,21 @@ Ports
      - Description
    * - in
      - input
-     - logic edge to delay
+     - strobe whose rising edge is delayed; it must stay high until ``out``
+       has risen
    * - out
      - output
-     - delayed edge, not inverted
+     - delayed rising edge, not inverted; falls soon after ``in`` falls
    * - c0 .. c3
      - input
      - code, c3 most significant; a higher code gives a longer delay
    * - pd
      - input
-     - power-down, active high; cuts the DAC current and turns the starving
-       devices off
+     - power-down, active high; cuts the DAC and mirror currents and turns
+       the starve device off
    * - vbn
      - input
-     - bias of the unit sources, from the reference and the wake buffer
+     - gate bias of the DAC fingers, from the reference and the wake buffer
    * - vdd, vss
      - supply
      - 1.2 V and ground
@@ -43,33 +51,109 @@ Ports
 Sizes
 -----
 
-Sizes come from ``make sizes``, which runs operating points of
-``sg13_lv_nmos`` and ``sg13_lv_pmos`` at the three corners and writes
-``design/uwb_tx/sizes.toml``. The starving current at code 0 is 0.6 of the
-current of the stage's PMOS switch at mos_tt, and the pull-downs carry 1.25
-times the pull-up current, which evens the two edges. The unit length is the
-shortest of at least 1 um2 of gate for which the drift of the DAC node over one
-code moves the current by less than a fifth of a unit. The PMOS diode is the
-narrowest that keeps the DAC node at 0.35 V or more at code 0 at every corner.
-``tests/test_schematic_sizes.py`` holds the schematic and the bench to that
-table.
+``make sizes`` runs ``design/uwb_tx/sizing.py``, which sizes the line on its
+schematic and writes ``design/uwb_tx/sizes.toml``. It searches the stage count
+(one or two stages), the base of the DAC, the fingers of the starve device and
+of the NMOS diode, and the restoring inverter. For each candidate it solves the
+unit current for a 50 ps span at mos_tt, and then measures at the other corners
+with the current scaled as the trim would scale it. A candidate is kept when
+its span is at least 44 ps and its largest step at most 4.5 ps at every corner,
+an edge 5 ns after another moves by at most 1 ps at mos_tt and mos_ss, the line
+draws at most 50 uA and code 8 takes at most 300 ps. Of those, the one whose
+code-8 delay moves least between 1.14 V and 1.26 V at mos_tt and mos_ss is
+chosen. The search took 100 s with seven runs at a time.
+
+The chosen line has one stage, a base of 64 fingers of 2/2 um, a starve device
+of three 1/2 um fingers on a diode of four, and a restoring inverter of
+4/2 um. ``tests/test_schematic_sizes.py`` holds the schematic and the bench to
+the table, and ``tests/test_sizing.py`` holds the sizing model to the
+schematic.
 
 Layout
 ------
 
 The layout generator ``design/uwb_tx/delay_line_layout.py`` places the kit's
-PCells in two rows of tap-ringed groups that face one routing channel. The
-DAC, split over both rows, and both mirrors have their own guard rings. Port
-labels lie on the channel's Metal3 wires. The cell measures about
-96 um by 25 um.
+PCells in tap-ringed groups. The stage sits at the left in a block of its own.
+Its PMOS devices face their NMOS partners across a channel of Metal1 tracks
+and Metal2 stubs, and the switch node is strapped in Metal2 along the back of
+its group. Only the stage's input, output, ``vn`` and the supplies leave that
+block, each through one bridge into the shared Metal3 channel. No Metal3 track
+runs over the stage. The DAC, the mirrors and the code logic share the Metal3
+channel, which carries ``vbn``, the code bits and their inverses, ``pd`` and
+``pdb``, the supplies, and the static bias nets ``ndac``, ``vp`` and ``vn``.
+The cell measures 176 um by 17 um.
+
+.. list-table:: Extracted wiring capacitance of the stage nets
+   :header-rows: 1
+
+   * - Net
+     - Layout
+     - fF
+   * - x2, worst stage net of the earlier line
+     - stage nets through the shared channel
+     - 5.42
+   * - y0
+     - local block
+     - 3.53
+   * - s0
+     - local block
+     - 1.38
+   * - out
+     - local block, bridged as a port
+     - 3.44
+
+The figures are the sums of the capacitors on each net in the netlist that
+``signoff extract signoff/uwb_tx.toml delay_line`` writes.
+
+Testbench
+---------
+
+The ``delay`` bench drives the extracted line from an ideal reference current
+into 16 unit fingers on ``vbn``. These fingers take no mismatch, because every
+line of the block shares the reference. The bench first sets the reference
+current in the steps of the 5-bit trim ``bt``, which is linear in current from
+1/1.4 to 1/0.6 of nominal, so no step exceeds 4.3 % of the delay. It measures
+code 8 at the nominal current, predicts the step from delay as the inverse of
+current, and tries that step with both neighbours. Where the nearest step is
+more than one step from the prediction, it refits with a fixed part and tries
+again, and it widens the window until the nearest step has both neighbours
+tried. The target is the extracted line's code-8 delay at mos_tt and the
+nominal current, 306.23 ps. The measure ``python -m cunning.analysis.delay``
+checks the deck's choice against the trials in the log and gives no code
+figure where the nearest step is more than 3 % from the target.
+
+With the trim applied, the bench runs the 16 codes, each from its own
+operating point, and then four strobes at code 8: one from rest and one 5, 10
+and 20 ns after the one before. A run takes 3.4 to 3.7 s of one core at mos_ss.
+
+.. list-table:: Bench figures
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - trim_rung, trim_scale, trim_error_pct
+     - trim step chosen, its current scale, and the code-8 delay's distance
+       from the target
+   * - nominal_mid_ps
+     - code-8 delay at the nominal current, before the trim
+   * - min_step_ps, max_step_ps, span_ps, mid_ps
+     - least and largest step between adjacent codes, code 15 less code 0,
+       and code 8, on the rising edge
+   * - history_ps
+     - largest difference of an edge 5, 10 or 20 ns after another from the
+       edge from rest (history_5_ps and so on keep the sign)
+   * - reset_ps
+     - fall of ``in`` to fall of ``out``
+   * - line_standing_ua
+     - supply current of the line before the edge, at code 8 and the
+       nominal current
 
 Performance
 -----------
 
-These figures are from the ``delay`` bench on the extracted netlist
-(``signoff sim signoff/uwb_tx.toml delay --corner CORNER --samples 0``), with
-an ideal reference current of four units into four unit devices and 3 fF on
-``out``.
+These figures are from ``signoff run signoff/uwb_tx.toml`` on the extracted
+netlist. The crossings and the supply columns come from
+``signoff sim signoff/uwb_tx.toml delay --samples 0`` with ``--at``.
 
 .. list-table::
    :header-rows: 1
@@ -78,27 +162,114 @@ an ideal reference current of four units into four unit devices and 3 fF on
      - mos_tt
      - mos_ss
      - mos_ff
-   * - least step between codes, ps
-     - 1.65
-     - 1.57
-     - 1.89
+     - mos_ss, -20 C, 1.14 V
+     - mos_ff, -20 C, 1.26 V
+   * - trim step (error)
+     - 9 (+0.72 %)
+     - 11 (+0.27 %)
+     - 7 (-0.04 %)
+     - 26 (+0.64 %)
+     - 7 (-0.98 %)
+   * - code 8 before the trim, ps
+     - 306.2
+     - 318.7
+     - 288.6
+     - 413.5
+     - 285.7
+   * - span, ps
+     - 52.5
+     - 49.5
+     - 54.1
+     - 45.0
+     - 54.6
    * - largest step, ps
-     - 10.4
-     - 9.9
-     - 10.0
-   * - span, code 0 to 15, rising / falling, ps
-     - 72 / 65
-     - 66 / 58
-     - 73 / 69
-   * - delay at code 8, rising / falling, ps
-     - 222 / 232
-     - 270 / 281
-     - 188 / 197
+     - 4.26
+     - 4.04
+     - 4.38
+     - 3.65
+     - 4.40
+   * - least step, ps
+     - 2.89
+     - 2.71
+     - 2.98
+     - 2.47
+     - 2.98
+   * - history, ps
+     - 0.54
+     - 1.09
+     - 0.25
+     - 0.03
+     - 0.22
+   * - reset, ps
+     - 122
+     - 147
+     - 92
+     - 170
+     - 87
+   * - standing current, uA
+     - 30.3
+     - 29.1
+     - 31.9
+     -
+     -
 
-Steps grow with the code, as the current falls: at mos_tt from 1.8 ps at
-code 0 to 4.0 ps from code 7 to 8 and 10.4 ps at the top. Over 40 mismatch
-samples at each corner the least step is 1.41 ps (mos_ss, sample 25), from a
-whole ``signoff run signoff/uwb_tx.toml``. A train of three 100 ps pulses spaced
-250 ps does not pass the extracted line at any corner. The schematic passes it
-at mos_tt and mos_ff and loses it at mos_ss. ``doc/design_review.rst`` gives
-the cause.
+Over 40 mismatch samples at each corner the least step is 1.75 ps (mos_ff,
+sample 19), the least span 48.1 ps (mos_ss) and the largest step 5.51 ps
+(mos_ff). The code-8 delay at the nominal current has a sigma of 6.60 ps at
+mos_tt (2.2 %), 6.00 ps at mos_ss and 7.00 ps at mos_ff.
+
+With the reference current held, the extracted line's code-8 delay changes
+with the supply as follows. It rises at the low supply at every corner, so the
+reference that feeds it must be sized together with it to keep the drift row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 1.14 V
+     - 1.26 V
+   * - mos_tt
+     - +2.68 %
+     - -1.81 %
+   * - mos_ss
+     - +3.70 %
+     - -2.63 %
+   * - mos_ff
+     - +1.71 %
+     - -1.03 %
+
+The schematic changes less (+1.38 % and -0.67 % at mos_tt), because its
+unstarved part carries no wiring. The DAC's drain follows the supply through
+the PMOS diode, and the 2 um fingers that give the DAC its matching make its
+current follow the supply more than 0.5 um fingers did.
+
+With the reference current held, the code-8 delay falls with temperature by
+about 18 % from -20 C to 85 C, so the reference must fall with temperature to
+hold the delay. The history figure grows with temperature and exceeds the
+2 ps row at mos_ff and 85 C, a condition inside the specification's range that
+the locked corners do not hold. At that condition the trim also sits on its
+lowest step.
+
+.. list-table:: Code-8 delay before the trim, ps, and the history figure
+   :header-rows: 1
+
+   * - Corner
+     - -20 C
+     - 27 C
+     - 85 C
+     - history at 85 C, ps
+   * - mos_tt
+     - 331.0
+     - 306.2
+     - 272.1
+     - 1.60
+   * - mos_ss
+     - 390.6
+     - 359.5
+     - 318.7
+     - 1.09
+   * - mos_ff
+     - 288.6
+     - 268.4
+     - 235.4
+     - 2.24

@@ -1,11 +1,14 @@
 Design review
 =============
 
-A design review of the plan came before any design work, and a second reading
-of the plan added three cases. This table keeps each failing case in the
-project's terms, how serious it is, what the design does about it, and the test
-or run that covers it. A row whose part is not built yet says so, and the part is listed in
-``signoff/pending``.
+A design review of the plan came before any design work, and later readings of
+the plan and stand-in simulations added more cases. These tables keep each
+failing case in the project's terms, how serious it is, what the design does
+about it, and the test or run that covers it. A row whose part is not built yet
+says so, and the part is listed in ``signoff/pending``. The delay-line figures
+come from ``signoff run signoff/uwb_tx.toml`` on the extracted line, and the
+crossings from ``signoff sim signoff/uwb_tx.toml delay --samples 0`` with
+``--at``.
 
 First review
 ------------
@@ -46,13 +49,13 @@ First review
      - One 4-bit line cannot span the long delays in small steps, the step
        grows as 1/I, and a long starved stage swallows a 100 ps pulse.
      - high
-     - Long delays are chains of short starved stages; code bits switch unit
-       sources off, so delay rises with code; a bias trim takes up the common
-       spread.
-     - ``delay`` bench: ``delay_monotonic`` and ``delay_monotonic_mc`` are met
-       at every corner and in every sample. The three-pulse train is still lost
-       after extraction (see below), so this case stays open for the line's
-       speed.
+     - The lines carry only the rising edge (R19). Code bits switch unit
+       sources off, so delay rises with code, and a base of 64 unit fingers
+       keeps the top step small; the trim takes up the common spread.
+     - ``delay_monotonic``, ``delay_monotonic_mc``, ``delay_span`` and
+       ``delay_step`` are met: least step 2.71 ps at the corners and 1.75 ps
+       over 120 mismatch samples, span at least 49.5 ps, largest step at most
+       4.38 ps.
    * - R5
      - One code set cannot serve three corners, so the wake pulse is out of
        band at two of them.
@@ -70,10 +73,12 @@ First review
      - A bench that crashes on a planted fault is an error, not a catch.
      - high
      - Command benches print ``nan`` with a reason; the delay measure does
-       the same for a line that does not switch, and fails only on a missing
-       or garbled waveform file.
-     - ``tests/test_delay_measure.py`` (inverted output, lost train, missing and
-       garbled files); the fault rows come with their faults.
+       the same for a code whose output never rises, and for every code
+       figure when no trim step comes within 3 %, and fails only on a
+       missing or garbled log or waveform file.
+     - ``tests/test_delay_measure.py`` (stuck and inverted outputs, the trim
+       beyond either end of the ladder, missing and garbled files); the fault
+       rows come with their faults.
    * - R8
      - A finger under 0.3 um that is no multiple of 10 nm gets no contacts,
        the traceback lands in the GDS stream, and make keeps an empty file.
@@ -89,9 +94,11 @@ First review
      - medium
      - A core-minute budget, ``minutes`` on every bench, long solver steps
        between edges, and a timed CI log.
-     - ``.ci/run`` prints each step's time. One ``delay`` run takes 3.5 to
-       3.8 s of ngspice on one core: the decks that ``signoff sim`` left for
-       mos_ff and for mos_ss at -20 C and 1.14 V, rerun alone.
+     - ``.ci/run`` prints each step's time. One ``delay`` run takes 3.4 to
+       3.7 s of one core at mos_ss (five reruns of the deck that ``signoff
+       sim`` left). Its step limits of 8 ps for the codes and 50 ps for the
+       history moved every figure by at most 0.09 ps against limits of 2 and
+       20 ps.
    * - R10
      - The kit's bond-pad model is empty, so no bench sees the pad
        capacitance.
@@ -105,18 +112,72 @@ First review
      - The study sizes the network for a loaded Q of about 2.5 or more.
      - Not covered yet: comes with the pulse-shaping study.
 
-Delay line after extraction
----------------------------
+Stand-in runs and the edge line
+--------------------------------
 
-The extracted ``delay_line`` is monotonic with margin, but it is slower than
-the timing plan assumes. The stage nets cross the routing channel, which adds
-4 to 6 fF of wiring to each of them, so the rising delay at the middle code at
-mos_tt is 222 ps after extraction against 157 ps on the schematic. At every corner
-the three 100 ps pulses of the ``delay`` bench leave no output pulse. The
-schematic passes them at mos_tt (81, 90 and 91 ps) and mos_ff (92, 98 and
-98 ps) but loses them at mos_ss too. The fix lies in the layout of the
-stages (local first-metal wiring between the facing stage devices, or a short
-channel of their own), not in the sizes, and is open.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R12
+     - The first line had two starved stages whose nets crossed the shared
+       channel, 4 to 6 fF each. Three 100 ps pulses left it as no pulse at
+       any corner after extraction.
+     - high
+     - The line carries only the rising edge (R19), and the stage is wired in
+       a block of its own: its PMOS and NMOS devices face each other across a
+       Metal1 channel, and no Metal3 track runs over it. The worst stage net
+       fell from 5.42 fF (``x2``) to 3.53 fF (``y0``).
+     - ``delay_span`` and ``delay_step`` rows; ``signoff extract``. The
+       train rows come with the top (``train_width``, ``train_width_crossing``
+       pending).
+   * - R18
+     - A lightly starved line moved 7 to 9 % over the supply range, and a
+       reference flat in current did not save it.
+     - high
+     - The sizing picks the candidate whose code-8 delay moves least with the
+       supply. On the schematic that is +1.38 % at 1.14 V and -0.67 % at
+       1.26 V at mos_tt, but the extracted line moves +2.68 % and -1.81 %, and
+       +3.70 % and -2.63 % at mos_ss, because the DAC's drain follows the
+       supply and the wiring slows the unstarved part. Still open: the
+       reference must be sized with the line to hold the drift row.
+     - ``delay_drift`` (pending, bench not built); ``sizes.toml`` comments.
+   * - R19
+     - No starved line both keeps a 100 ps pulse and starves far enough for
+       the trim.
+     - high
+     - The edge line carries only the rising edge of the 2.5 ns strobe. With
+       the trim applied it spans 49.5 to 54.1 ps with a largest step of 4.04
+       to 4.38 ps at the three corners, and the trim comes within 0.72 %.
+       At mos_ss, -20 C and 1.14 V the line is 1.35 times slower than at
+       mos_tt before the trim; step 26 (scale 1.51) brings it within 0.64 %,
+       with a span of 45.0 ps and a largest step of 3.65 ps. At mos_ff,
+       -20 C and 1.26 V step 7 brings it within 0.98 %, with a span of
+       54.6 ps and a largest step of 4.40 ps.
+     - ``delay_span``, ``delay_step``; the two crossing runs outside CI.
+   * - R20
+     - A node that recharged only below threshold made an edge 5 to 20 ns
+       after another come 7 to 14 ps early.
+     - high
+     - The switch sits above the starve device, so the node between them is
+       pulled to ground between strobes, and the stage node is reset high.
+       A first sizing still moved an edge 5 ns after another by 2.1 ps: the
+       reset kicked ``vn`` down by 24 mV and it had not recovered. A diode of
+       four fingers and a PMOS copy of twice the diode's size recover it in
+       time. The history figure is 0.25 to 1.09 ps at the corners, 0.03 ps at
+       mos_ss, -20 C, 1.14 V and 0.22 ps at mos_ff, -20 C, 1.26 V, and at most
+       1.20 ps over 120 mismatch samples. It grows with temperature: at 85 C
+       it is 1.60 ps at mos_tt and 2.24 ps at mos_ff, which is inside the
+       specification's range but outside the locked corners, where the row is
+       judged. Still open for the hot, fast part.
+     - ``delay_history``; ``tests/test_delay_measure.py`` checks the figure
+       against separate runs from rest and 5 ns after an edge, and against an
+       RC whose edges are worked from its exponentials.
 
 Second review
 -------------
@@ -132,13 +193,14 @@ Second review
    * - S1
      - The bias trim stops at a scale of 0.75, which may not reach a slow part
        at -20 C and 1.14 V, and no bench runs there.
-     - With an ideal reference current the extracted line at mos_ss, -20 C and
-       1.14 V is 1.30 times slower than at mos_tt on the rising edge and 1.33
-       times on the falling edge (``signoff sim ... --corner mos_ss --at
-       temp=-20 --at vdd=1.14``). A trim of 0.75 just covers that, with no room
-       for the reference's own drift. The bias block must reach a scale of 0.7
-       or less and be benched at that crossing.
-     - Open; the trim and the crossing benches are not built
+     - Held for the earlier plan. The edge line is 1.35 times slower at
+       mos_ss, -20 C and 1.14 V than at mos_tt with the reference held
+       (413.5 against 306.2 ps at code 8), which needs a current scale of
+       1.51. The trim now reaches 1/0.6, and the ``delay`` bench at that
+       crossing finds step 26 within 0.64 %.
+     - Fixed for the line: the ``delay`` bench's trim ladder, run at the
+       crossing outside CI. Still open for the block: ``trim_reach`` with
+       ``bias_ref``, and the tx and wake benches at the crossing
        (``unbuilt:study:crossings``).
    * - S2
      - The sequencer says nothing about data bits that arrive during the wake
@@ -150,8 +212,13 @@ Second review
    * - S3
      - Codes are tuned at one temperature and held while it changes, but every
        bench retunes at its own corner.
-     - With an ideal reference current the line's middle-code delay at mos_ss
-       moves by 3 % from 85 C to -20 C, so the drift comes mostly from the
-       reference branch, which is not built. The datasheet must state the drift
-       after which codes are reloaded, and a bench must hold codes over it.
-     - Not built yet (``unbuilt:study:tuning``, ``unbuilt:study:crossings``).
+     - Holds for the plan, and more strongly than first measured. With the
+       reference current held, the edge line's code-8 delay falls by about
+       18 % from -20 C to 85 C at every corner (mos_tt 331.0 to 272.1 ps,
+       mos_ss 390.6 to 318.7 ps, mos_ff 288.6 to 235.4 ps; ``signoff sim ...
+       --at temp=-20,27,85``). The reference must therefore fall with
+       temperature by about as much, so that it is flat in delay, not in
+       current. The datasheet must state the tuning conditions and the range
+       over which codes hold.
+     - Not built yet: ``delay_drift`` and the ``held_*`` rows stand in
+       ``signoff/pending`` until ``bias_ref`` and the held bench exist.

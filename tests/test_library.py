@@ -88,6 +88,8 @@ def test_subcircuit_writer():
     print(text)
     assert ".subckt inv a y vdd vss" in text
     assert "XM1 y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1" in text
+    fingered = Mos("M3", "nmos", 2.0, 2.0, "y", "a", "vss", "vss", ng=4)
+    assert fingered.spice().endswith("w=2u l=2u ng=4")
     assert " m=" not in text
     with pytest.raises(ValueError):
         spice.subcircuit("inv", ["a", "z"], devs)
@@ -111,19 +113,19 @@ def test_tracks_keep_facing_stubs_apart():
         cell = cell_with_pins([pin("a", bottom_x, 1), pin("a", 5000, 1), pin("b", top_x, -1), pin("b", 9000, -1)])
         cell.assign_tracks()
         print(cell.tracks)
-        assert cell.tracks["b"] > cell.tracks["a"]
+        assert cell.tracks["main"]["b"] > cell.tracks["main"]["a"]
 
 
 def test_tracks_are_shared_by_distant_nets():
     cell = cell_with_pins([pin("a", 0, 1), pin("a", 1000, 1), pin("b", 5000, 1), pin("b", 6000, 1)])
     cell.assign_tracks()
-    assert cell.tracks["a"] == cell.tracks["b"] == 0
+    assert cell.tracks["main"]["a"] == cell.tracks["main"]["b"] == 0
 
 
 def test_tracks_are_not_shared_by_overlapping_nets():
     cell = cell_with_pins([pin("a", 0, 1), pin("a", 4000, 1), pin("b", 3000, 1), pin("b", 6000, 1)])
     cell.assign_tracks()
-    assert cell.tracks["a"] != cell.tracks["b"]
+    assert cell.tracks["main"]["a"] != cell.tracks["main"]["b"]
 
 
 def test_a_cycle_of_constraints_fails():
@@ -161,3 +163,116 @@ def test_a_strap_across_a_tie_fails():
     cell, group = strapped_cell(["left", "tie", "right"])
     with pytest.raises(layout.LayoutError, match="crosses the tie"):
         cell.draw_backside(group, 0)
+
+
+# Fingers
+
+
+def test_fingers_alternate_source_and_drain_at_the_kit_pitch():
+    dev = Mos("M1", "nmos", 4.0, 2.0, "d", "g", "s", "vss", ng=4)
+    columns, strips, width = devices.footprint(dev)
+    print(strips)
+    assert [term for _, term in strips] == ["s", "d", "s", "d", "s"]
+    pitch = kit.um(2.0) + devices.STRIP_GAP
+    assert [x for x, _ in strips] == [devices.STRIP_CENTER + k * pitch for k in range(5)]
+    assert columns["g"] > strips[-1][0] and width > columns["g"]
+    assert dev.w_nm == kit.um(1.0)
+
+
+def test_one_finger_keeps_the_old_footprint():
+    dev = Mos("M1", "nmos", 0.5, 0.13, "d", "g", "s", "vss")
+    columns, strips, _ = devices.footprint(dev)
+    assert columns["d"] == devices.POLY_START + dev.l_nm + devices.DRAIN_FROM_POLY_END
+    assert devices.active_right(dev) == devices.POLY_START + dev.l_nm + devices.ACTIVE_FROM_POLY_END
+
+
+@pytest.mark.parametrize("w, ng, message", [(1.55, 10, "multiple of 10 nm"), (1.0, 10, "under the kit minimum"),
+                                            (1.0, 0, "finger count"), (1.0, 1.5, "finger count")])
+def test_the_finger_width_is_checked(w, ng, message):
+    print("refusing", w, ng)
+    with pytest.raises(devices.DeviceError, match=message):
+        devices.check_size("nmos", w, 0.13, ng)
+
+
+def test_a_finger_width_of_the_grid_passes():
+    devices.check_size("nmos", 4.0, 2.0, 8)
+
+
+# Stage chains
+
+
+STAGE_SIZES = {"starve_fingers": 4, "starve_finger_w": 1.0, "starve_l": 2.0, "switch_w": 1.0, "reset_w": 0.6,
+               "restore_p": 5.0, "restore_n": 2.5, "short_l": 0.13}
+STAGE_NETS = {"in": "a", "out": "z", "bias": "vn", "high": "vdd", "low": "vss"}
+
+
+@pytest.mark.parametrize("count", [1, 3])
+def test_stage_chain_links_its_stages(count):
+    nmos, pmos = primitives.edge_stages("MX", count, STAGE_SIZES, STAGE_NETS, "")
+    print([dev.spice() for dev in nmos + pmos])
+    assert len(nmos) == 3 * count and len(pmos) == 2 * count
+    switches = [dev for dev in nmos if "SW" in dev.name]
+    restores = [dev for dev in nmos if "RN" in dev.name]
+    assert switches[0].g == "a" and restores[-1].d == "z"
+    for before, after in zip(restores, switches[1:]):
+        assert before.d == after.g
+    starve = [dev for dev in nmos if "ST" in dev.name]
+    assert all(dev.g == "vn" and dev.ng == 4 and dev.d == switch.s for dev, switch in zip(starve, switches))
+
+
+def test_a_chain_of_no_stages_fails():
+    with pytest.raises(devices.DeviceError):
+        primitives.edge_stages("MX", 0, STAGE_SIZES, STAGE_NETS)
+
+
+# Local channel
+
+
+def local_cell(ports=("a", "z", "vn", "vdd", "vss")):
+    nmos, pmos = primitives.edge_stages("MX", 1, STAGE_SIZES, STAGE_NETS, "")
+    diode = Mos("MD", "nmos", 2.0, 2.0, "vn", "vn", "vss", "vss", ng=2)
+    source = Mos("MP", "pmos", 2.0, 2.0, "vn", "vbp", "vdd", "vdd")
+    cell = layout.Cell("probe", list(ports), [layout.Group("d", [diode], "ptap")], [layout.Group("p", [source], "ntap")],
+                       [layout.Group("sn", nmos, "ptap", straps_over=("s0",))],
+                       [layout.Group("sp", pmos, "ntap", align=nmos[1].name)])
+    cell.place()
+    cell.collect_pins()
+    cell.channel_bottom = layout.RING_FRONT + layout.RING_WIDTH
+    cell.route()
+    return cell, nmos, pmos
+
+
+def test_shared_and_port_nets_are_bridged_once():
+    cell, _, _ = local_cell()
+    print("bridges", cell.bridges)
+    assert set(cell.bridges) == {"a", "z", "vn", "vdd", "vss"}
+    assert "y0" not in cell.bridges and "s0" not in cell.bridges
+    xs = sorted(cell.bridges.values())
+    assert all(later - earlier >= layout.VIA_SPACED for earlier, later in zip(xs, xs[1:]))
+
+
+def test_no_shared_track_reaches_over_the_local_groups():
+    cell, _, _ = local_cell()
+    left = min(cell.bridges.values())
+    for net, (start, _) in cell.spans("main").items():
+        print(net, start, left)
+        assert start >= left - layout.VIA_HALF
+    assert "y0" in cell.tracks["local"] and "y0" not in cell.tracks["main"]
+
+
+def test_a_strap_over_the_ties_takes_its_net_off_the_channel():
+    cell, _, _ = local_cell()
+    assert not [pin for pin in cell.pins if pin.net == "s0"]
+
+
+def test_aligned_group_starts_over_its_device():
+    _, nmos, pmos = local_cell()
+    assert pmos[0].x0 == nmos[1].x0
+    assert pmos[0].strips[1][0] == nmos[1].strips[1][0]
+
+
+def test_an_unknown_alignment_fails():
+    group = layout.Group("p", [Mos("MP", "pmos", 1.0, 0.13, "y", "a", "vdd", "vdd")], "ntap", align="MNONE")
+    cell = layout.Cell("probe", [], [], [], [layout.Group("n", [Mos("MN", "nmos", 1.0, 0.13, "y", "a", "vss", "vss")])], [group])
+    with pytest.raises(layout.LayoutError, match="MNONE"):
+        cell.place()

@@ -1,9 +1,10 @@
 """Sizing code of the delay line"""
 
+import collections
 import importlib.util
-import os
-import shutil
-import subprocess
+import math
+import re
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -13,78 +14,140 @@ spec = importlib.util.spec_from_file_location("sizing", ROOT / "design/uwb_tx/si
 sizing = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(sizing)
 
+SIZES = tomllib.loads((ROOT / "design/uwb_tx/sizes.toml").read_text())
+
 
 def test_probes_are_read():
-    text = "noise\nvp = 4.5e-01\nswitch_n_ua = 1.6e+02\n"
-    values = sizing.parse_probes(text, ["vp", "switch_n_ua"])
+    text = "noise\ndelay_8 = 2.1e-10\nstanding_8 = 3.5e-05\n"
+    values = sizing.parse_probes(text, ["delay_8", "standing_8"])
     print("read", values)
-    assert values == {"vp": 0.45, "switch_n_ua": 160.0}
+    assert values == {"delay_8": 2.1e-10, "standing_8": 3.5e-05}
 
 
-@pytest.mark.parametrize("text", ["vp = 0.45\n", "", "vp = 0.45\nswitch_n_ua = abc\n", "vp = nan\nswitch_n_ua = 1\n"])
+@pytest.mark.parametrize("text", ["delay_8 = 2e-10\n", "", "delay_8 = 2e-10\nstanding_8 = abc\n",
+                                  "delay_8 = nan\nstanding_8 = 1\n"])
 def test_missing_or_garbled_probes_fail(text):
     print("garbled:", repr(text))
     with pytest.raises(sizing.SizingError):
-        sizing.parse_probes(text, ["vp", "switch_n_ua"])
+        sizing.parse_probes(text, ["delay_8", "standing_8"])
 
 
-def test_step_error_on_each_side_of_its_limit():
-    units = (sizing.BASE_UNITS + sizing.CODE_UNITS) / sizing.CODE_UNITS
-    below = 1.0 - 0.199 / units
-    above = 1.0 - 0.201 / units
-    print(f"drifts {1 - below:.5f} and {1 - above:.5f}")
-    assert sizing.step_error(below, 1.0) <= sizing.STEP_ERROR_MAX
-    assert sizing.step_error(above, 1.0) > sizing.STEP_ERROR_MAX
+def test_the_secant_reaches_an_inverse_law_in_two_steps():
+    # Span as the inverse of current: the first step scales, the second lands
+    def span(current):
+        return 12.0 / current
+
+    points = [(0.3, span(0.3))]
+    points.append((sizing.next_current(points, 48.0), None))
+    points[-1] = (points[-1][0], span(points[-1][0]))
+    print(points)
+    assert points[-1][1] == pytest.approx(48.0)
+    assert sizing.next_current(points, 48.0) == pytest.approx(0.25)
 
 
-def test_step_error_ignores_the_order_of_its_currents():
-    assert sizing.step_error(3.9, 4.1) == pytest.approx(sizing.step_error(4.1, 3.9))
+def test_a_rising_span_is_treated_as_falling():
+    points = [(0.2, 40.0), (0.3, 45.0)]
+    current = sizing.next_current(points, 48.0)
+    print(f"next current {current:.4f} uA")
+    assert current < 0.3
 
 
-def test_step_error_refuses_a_dead_unit():
+@pytest.mark.parametrize("points", [[], [(0.0, 40.0)], [(0.2, -1.0)]])
+def test_the_secant_refuses_bad_points(points):
     with pytest.raises(sizing.SizingError):
-        sizing.step_error(0.0, 4.0)
+        sizing.next_current(points, 48.0)
 
 
-def test_smallest_needs_every_corner():
-    # The first choice fails at one corner, whichever corner it is
-    for failing in sizing.CORNERS:
-        def passes(choice, corner):
-            return choice > 1 or corner != failing
-        print("failing corner", failing)
-        assert sizing.smallest((1, 2, 3), passes, "width") == 2
+def test_sensitivity_signs():
+    low, high = sizing.sensitivity(200.0, 202.0, 199.0)
+    assert low == pytest.approx(1.0) and high == pytest.approx(-0.5)
+    with pytest.raises(sizing.SizingError):
+        sizing.sensitivity(0.0, 1.0, 1.0)
 
 
-def test_smallest_takes_the_first_passing_choice_in_either_order():
-    assert sizing.smallest((1, 2, 3), lambda choice, corner: choice >= 2, "width") == 2
-    assert sizing.smallest((3, 2, 1), lambda choice, corner: choice >= 2, "width") == 3
+def result(stages=1, low=0.5, high=-0.5, step=4.0, span=46.0, standing=30.0, mid=220.0, history=0.3):
+    return {"size": {"stages": stages}, "low_pct": low, "high_pct": high, "largest_step_ps": step,
+            "least_span_ps": span, "standing_ua": standing, "mid_ps": mid, "history_ps": history}
 
 
-def test_smallest_fails_when_nothing_passes():
-    with pytest.raises(sizing.SizingError, match="width"):
-        sizing.smallest((1, 2), lambda choice, corner: False, "width")
+@pytest.mark.parametrize("order", [1, -1])
+def test_pick_takes_the_least_supply_change_in_either_order(order):
+    better, worse = result(low=0.3, high=-0.2), result(low=0.1, high=-0.9)
+    picked = sizing.pick([better, worse][::order])
+    print("picked", picked)
+    assert picked is better
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_tie_goes_to_fewer_stages(order):
+    one, two = result(stages=1), result(stages=2)
+    assert sizing.pick([one, two][::order]) is one
+
+
+@pytest.mark.parametrize("key, inside, outside", [
+    ("largest_step_ps", sizing.STEP_MAX_PS - 0.01, sizing.STEP_MAX_PS + 0.01),
+    ("least_span_ps", sizing.SPAN_MIN_PS + 0.01, sizing.SPAN_MIN_PS - 0.01),
+    ("standing_ua", sizing.STANDING_MAX_UA - 0.1, sizing.STANDING_MAX_UA + 0.1),
+    ("mid_ps", sizing.MID_DELAY_MAX_PS - 0.1, sizing.MID_DELAY_MAX_PS + 0.1),
+    ("history_ps", sizing.HISTORY_MAX_PS - 0.01, sizing.HISTORY_MAX_PS + 0.01),
+    ("history_ps", -sizing.HISTORY_MAX_PS + 0.01, -sizing.HISTORY_MAX_PS - 0.01),
+])
+def test_each_target_just_beside_its_limit(key, inside, outside):
+    kept, refused = result(), result(low=0.0, high=0.0)
+    kept[key], refused[key] = inside, outside
+    print(key, inside, outside)
+    assert sizing.admissible(kept) and not sizing.admissible(refused)
+    assert sizing.pick([refused, kept]) is kept
+
+
+def test_pick_fails_when_nothing_is_admissible():
+    with pytest.raises(sizing.SizingError, match="no candidate"):
+        sizing.pick([None, result(step=9.0)])
 
 
 def test_missing_ngspice_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
-    lines, probes = sizing.switch_deck("mos_tt")
+    size = next(sizing.candidates())
     with pytest.raises(sizing.SizingError, match="ngspice"):
-        sizing.run_op(lines, probes, tmp_path / "run")
+        sizing.delays(size, 0.2, tmp_path / "run")
 
 
-def test_switch_current_against_a_second_simulation(tmp_path):
-    # A dc sweep of the same switch must end on the operating point's current
-    lines, probes = sizing.switch_deck("mos_tt")
-    values = sizing.run_op(lines, probes, tmp_path / "op")
-    sweep = [line for line in lines if not line.startswith(("vgp", "vdp", "xsp"))]
-    control = [".control", "set num_threads=1", "dc vgn 0 1.2 0.1", "let last = -i(vdn)[length(i(vdn)) - 1] * 1e6",
-               'echo "swept = $&last"', ".endc", ".end"]
-    folder = tmp_path / "dc"
-    folder.mkdir()
-    (folder / "dc.sp").write_text("\n".join(sweep + control) + "\n")
-    shutil.copy(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
-    result = subprocess.run(["ngspice", "-b", "dc.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
-    swept = sizing.parse_probes(result.stdout, ["swept"])["swept"]
-    print(f"operating point {values['switch_n_ua']:.2f} uA, sweep end {swept:.2f} uA")
-    assert swept == pytest.approx(values["switch_n_ua"], rel=1e-3)
+def devices(lines):
+    """Multiset of (model, w, l, ng) of a subcircuit, with parallel pieces of one device merged by name."""
+    found = collections.Counter()
+    for line in lines:
+        fields = line.split()
+        if not fields or not fields[0].lower().startswith("x") or len(fields) < 6:
+            continue
+        params = dict(re.findall(r"(\w+)=([\d.]+)u?", line))
+        found[(fields[5], float(params["w"]), float(params["l"]), int(params.get("ng", 1)))] += 1
+    return found
+
+
+def chosen_size():
+    stage, dac, mirror = SIZES["stage"], SIZES["dac"], SIZES["mirror"]
+    return {"stages": stage["count"], "base": dac["base_fingers"], "starve": stage["starve_fingers"],
+            "restore_p": stage["restore_pmos_w"], "diode": mirror["diode_fingers"], "copy": mirror["pmos_copy_fingers"]}
+
+
+def test_the_sizing_model_matches_the_schematic():
+    # The schematic splits the base in two halves; merge them before comparing
+    model = devices(sizing.line_subckt(chosen_size()))
+    schematic = devices((ROOT / "design/uwb_tx/delay_line.spice").read_text().splitlines())
+    half = SIZES["dac"]["base_fingers"] // 2
+    base = ("sg13_lv_nmos", SIZES["dac"]["unit_w"] * half, SIZES["dac"]["unit_l"], half)
+    assert schematic.pop(base) == 2
+    schematic[("sg13_lv_nmos", base[1] * 2, base[2], half * 2)] += 1
+    print("model only:", model - schematic, "schematic only:", schematic - model)
+    assert model == schematic
+
+
+def test_the_table_names_its_generator():
+    first = (ROOT / "design/uwb_tx/sizes.toml").read_text().splitlines()[0]
+    assert first.startswith("# Generated by design/uwb_tx/sizing.py")
+
+
+def test_every_candidate_is_distinct():
+    sizes = [tuple(sorted(size.items())) for size in sizing.candidates()]
+    assert len(sizes) == len(set(sizes))
+    assert {size["stages"] for size in sizing.candidates()} == set(sizing.STAGE_COUNTS)

@@ -17,100 +17,78 @@ from cunning.devices import Mos  # noqa: E402
 from cunning.layout import Cell, Group  # noqa: E402
 
 PORTS = ["in", "out", "c0", "c1", "c2", "c3", "pd", "vbn", "vdd", "vss"]
-STAGES = 2
 
 
 def devices(sizes):
-    dac, mirror, starve, stage = sizes["dac"], sizes["mirror"], sizes["starve"], sizes["stage"]
-    logic_n, logic_p = stage["logic_nmos_w"], stage["logic_pmos_w"]
+    dac, mirror, stage = sizes["dac"], sizes["mirror"], sizes["stage"]
     short = stage["l"]
+    unit_w, unit_l = dac["unit_w"], dac["unit_l"]
 
     # Code and power-down inverters
     inverters_n, inverters_p = [], []
     for source, inverted in [("pd", "pdb")] + [(f"c{k}", f"cb{k}") for k in range(4)]:
-        inverters_n.append(Mos(f"MIN_{source}", "nmos", logic_n, short, inverted, source, "vss", "vss"))
-        inverters_p.append(Mos(f"MIP_{source}", "pmos", logic_p, short, inverted, source, "vdd", "vdd"))
+        inverters_n.append(Mos(f"MIN_{source}", "nmos", stage["logic_nmos_w"], short, inverted, source, "vss", "vss"))
+        inverters_p.append(Mos(f"MIP_{source}", "pmos", stage["logic_pmos_w"], short, inverted, source, "vdd", "vdd"))
 
-    # Current DAC, its always-on base and the power-down switch
-    cells = primitives.idac("MD", 4, dac["unit_w"], dac["unit_l"], dac["switch_w"], dac["switch_l"],
-                            {"bias": "vbn", "out": "ndac", "ground": "vss", "gate": [f"cb{k}" for k in range(4)]})
-    base_w = dac["unit_w"] * dac["base_units"] / 3
-    base = [Mos(f"MDB{k}", "nmos", base_w, dac["unit_l"], "ndac", "vbn", "vss", "vss") for k in range(3)]
-    pd_switch = Mos("MDPD", "nmos", dac["pd_switch_w"], short, "vp", "pdb", "ndac", "vss")
+    # Binary DAC bits, each behind a switch on its inverted bit, and the base in two halves
+    bits, switches = [], []
+    for bit in range(4):
+        fingers = 2 ** bit
+        bits.append(Mos(f"MDU{bit}", "nmos", unit_w * fingers, unit_l, f"u{bit}", "vbn", "vss", "vss", ng=fingers))
+        switches.append(Mos(f"MDW{bit}", "nmos", dac["switch_w"], dac["switch_l"], "ndac", f"cb{bit}", f"u{bit}", "vss"))
+    half = dac["base_fingers"] // 2
+    base = [Mos(f"MDB{k}", "nmos", unit_w * half, unit_l, "ndac", "vbn", "vss", "vss", ng=half) for k in range(2)]
 
     def dummy(name):
-        return Mos(name, "nmos", dac["unit_w"], dac["unit_l"], "vss", "vss", "vss", "vss")
+        return Mos(name, "nmos", unit_w, unit_l, "vss", "vss", "vss", "vss")
 
-    # Mirrors, their power-down pulls and decoupling
-    mirror_p = primitives.mirror("MM", "pmos", "1:1", mirror["pmos_w"], mirror["pmos_l"], "AB", False,
-                                 {"in": "vp", "out": "vn", "rail": "vdd"})
-    mirror_p += [Mos("MMPU", "pmos", mirror["pull_w"], short, "vp", "pdb", "vdd", "vdd"),
-                 Mos("MMCP", "pmos", mirror["decouple_w"], mirror["decouple_l"], "vdd", "vp", "vdd", "vdd")]
-    mirror_n = [Mos("MMND", "nmos", mirror["nmos_w"], mirror["nmos_l"], "vn", "vn", "vss", "vss"),
-                Mos("MMPD", "nmos", mirror["pull_w"], short, "vn", "pd", "vss", "vss"),
-                Mos("MMCN", "nmos", mirror["decouple_w"], mirror["decouple_l"], "vss", "vn", "vss", "vss")]
+    # Mirrors, their power-down switch and pulls
+    pmos_w, pmos_l = mirror["pmos_finger_w"], mirror["pmos_l"]
+    mirror_p = [
+        Mos("MMPD", "pmos", pmos_w * mirror["pmos_diode_fingers"], pmos_l, "vp", "vp", "vdd", "vdd", ng=mirror["pmos_diode_fingers"]),
+        Mos("MMPC", "pmos", pmos_w * mirror["pmos_copy_fingers"], pmos_l, "vn", "vp", "vdd", "vdd", ng=mirror["pmos_copy_fingers"]),
+        Mos("MMPU", "pmos", mirror["pull_w"], short, "vp", "pdb", "vdd", "vdd"),
+    ]
+    nmos_w, nmos_l = mirror["nmos_finger_w"], mirror["nmos_l"]
+    mirror_n = [
+        Mos("MMND", "nmos", nmos_w * mirror["diode_fingers"], nmos_l, "vn", "vn", "vss", "vss", ng=mirror["diode_fingers"]),
+        Mos("MMNP", "nmos", mirror["pull_w"], short, "vn", "pd", "vss", "vss"),
+        Mos("MMOFF", "nmos", dac["pd_switch_w"], short, "vp", "pdb", "ndac", "vss"),
+    ]
 
-    # Starved stages, each followed by a restoring inverter
-    stage_n, stage_p = [], []
-    node = "in"
-    for index in range(STAGES):
-        y = f"y{index}"
-        stage_n += [Mos(f"MSN{index}", "nmos", starve["nmos_w"], starve["l"], f"sb{index}", "vn", "vss", "vss"),
-                    Mos(f"MIN{index}", "nmos", stage["switch_nmos_w"], short, y, node, f"sb{index}", "vss")]
-        stage_p += [Mos(f"MSP{index}", "pmos", starve["pmos_w"], starve["l"], f"sa{index}", "vp", "vdd", "vdd"),
-                    Mos(f"MIP{index}", "pmos", stage["switch_pmos_w"], short, y, node, f"sa{index}", "vdd")]
-        last = index == STAGES - 1
-        node = "out" if last else f"x{index + 1}"
-        wn = stage["output_nmos_w"] if last else stage["restore_nmos_w"]
-        wp = stage["output_pmos_w"] if last else stage["restore_pmos_w"]
-        stage_n.append(Mos(f"MRN{index}", "nmos", wn, short, node, y, "vss", "vss"))
-        stage_p.append(Mos(f"MRP{index}", "pmos", wp, short, node, y, "vdd", "vdd"))
-
-    # Space the fast gates off their drains, which halves the coupling of adjacent wires
-    for dev in stage_n + stage_p:
-        dev.gate_pitches = 2
-
+    # Edge stages
+    stage_sizes = {"starve_fingers": stage["starve_fingers"], "starve_finger_w": nmos_w, "starve_l": nmos_l,
+                   "switch_w": stage["switch_w"], "reset_w": stage["reset_pmos_w"],
+                   "restore_p": stage["restore_pmos_w"], "restore_n": stage["restore_nmos_w"], "short_l": short}
+    stage_n, stage_p = primitives.edge_stages("MS", stage["count"], stage_sizes,
+                                              {"in": "in", "out": "out", "bias": "vn", "high": "vdd", "low": "vss"}, "")
     return {
-        "cells": cells, "base": base, "pd_switch": pd_switch, "dummy": dummy,
-        "mirror_p": mirror_p, "mirror_n": mirror_n,
-        "stage_n": stage_n, "stage_p": stage_p,
+        "bits": bits, "switches": switches, "base": base, "dummy": dummy,
+        "mirror_p": mirror_p, "mirror_n": mirror_n, "stage_n": stage_n, "stage_p": stage_p,
         "inverters_n": inverters_n, "inverters_p": inverters_p,
     }
 
 
-def unit_group(name, cells, extra, dummies):
-    members = [dummies[0]]
-    for source, switch in cells:
-        members += [source, switch]
-    members += extra + [dummies[1]]
-    straps = tuple(source.d for source, _ in cells)
-    return Group(name, members, "ptap", straps=straps)
-
-
-def cell(sizes, ring_dac=True):
+def cell(sizes):
     parts = devices(sizes)
-    cells = parts["cells"]
     dummy = parts["dummy"]
-    split = (len(cells) + 1) // 2
+    bits = [dummy("MDXL0")] + [dev for pair in zip(parts["bits"], parts["switches"]) for dev in pair] + [parts["base"][0], dummy("MDXL1")]
 
-    dac_low = unit_group("dac_low", cells[:split], parts["base"] + [parts["pd_switch"]], [dummy("MDXL0"), dummy("MDXL1")])
-    dac_high = unit_group("dac_high", cells[split:], [], [dummy("MDXH0"), dummy("MDXH1")])
-    strap_n = tuple(f"sb{k}" for k in range(STAGES))
-    strap_p = tuple(f"sa{k}" for k in range(STAGES))
-    # Stages face each other at the left end, which keeps their fast nets short
+    # The stage block faces itself across its own channel; the rest shares one channel
+    strapped = tuple(f"s{k}" for k in range(sizes["stage"]["count"]))
+    local_bottom = [Group("stage_n", parts["stage_n"], "ptap", straps_over=strapped)]
+    local_top = [Group("stage_p", parts["stage_p"], "ntap", align=parts["stage_n"][1].name)]
     bottom = [
-        Group("stage_n", parts["stage_n"], "ptap", straps=strap_n),
-        Group("logic_n", parts["inverters_n"], "ptap"),
         Group("mirror_n", parts["mirror_n"], "ptap"),
-        dac_low,
+        Group("logic_n", parts["inverters_n"], "ptap"),
+        Group("dac_low", bits, "ptap"),
     ]
     top = [
-        Group("stage_p", parts["stage_p"], "ntap", straps=strap_p),
-        Group("logic_p", parts["inverters_p"], "ntap"),
         Group("mirror_p", parts["mirror_p"], "ntap"),
-        dac_high,
+        Group("logic_p", parts["inverters_p"], "ntap"),
+        Group("dac_high", [dummy("MDXH0"), parts["base"][1], dummy("MDXH1")], "ptap"),
     ]
-    return Cell("delay_line", PORTS, bottom, top)
+    return Cell("delay_line", PORTS, bottom, top, local_bottom, local_top)
 
 
 def main():
@@ -120,7 +98,9 @@ def main():
     built = cell(sizes)
     built.build(layout)
     width, height = built.bbox()
-    print(f"delay_line: {len(built.devices())} devices, {built.track_count} tracks, {width:.2f} x {height:.2f} um", file=sys.stderr)
+    print(f"delay_line: {len(built.devices())} devices, {built.track_counts['local']} local and "
+          f"{built.track_counts['main']} shared tracks, {width:.2f} x {height:.2f} um", file=sys.stderr)
+
     # Name the format, because the temporary file's suffix does not
     options = pya.SaveLayoutOptions()
     options.format = "GDS2"

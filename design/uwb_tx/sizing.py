@@ -1,111 +1,136 @@
 #!/usr/bin/env python3
-"""Delay-line sizing from operating-point sweeps"""
+"""Edge delay-line sizing from transient sweeps"""
 
 import argparse
+import itertools
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
 import tempfile
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 VDD = 1.2
+SUPPLIES = (1.14, 1.26)
 CORNERS = {"mos_tt": 27, "mos_ss": 85, "mos_ff": -20}
 LIBRARY = "cornerMOSlv.lib"
+MID_CODE = 8
 
-# Targets taken from the timing plan
-STARVE_FRACTION = 0.6
-BASE_UNITS = 12
-CODE_UNITS = 15
-PMOS_MIRROR_RATIO = 0.8
-NMOS_OVER_PMOS = 1.25
-REFERENCE_UNITS = 4
-UNIT_W = 0.5
-UNIT_L_CHOICES = (2.0, 3.0, 4.0)
-UNIT_VDS = (0.3, 0.5)
-STEP_ERROR_MAX = 0.2
-DIODE_L = 0.3
-PMOS_DIODE_CHOICES = tuple(round(2.0 + 0.5 * k, 2) for k in range(25))
-NMOS_DIODE_CHOICES = tuple(round(1.0 + 0.2 * k, 2) for k in range(21))
-DAC_HEADROOM_MIN = 0.35
-NMOS_DIODE_VGS_MAX = 0.75
+# Targets inside the rows' limits, so that extraction and mismatch keep room; the span is solved
+# at mos_tt and judged at every corner with the trim emulated
+SPAN_TARGET_PS = 50.0
+SPAN_TOLERANCE = 0.01
+SPAN_MIN_PS = 44.0
+STEP_MAX_PS = 4.5
+STANDING_MAX_UA = 50.0
+MID_DELAY_MAX_PS = 300.0
+HISTORY_MAX_PS = 1.0
+HISTORY_GAP_PS = 5000
 
-# Fixed logic sizes of the stages, in um
-STAGE_SWITCH = {"pmos_w": 1.6, "nmos_w": 0.8, "l": 0.13}
-RESTORE = {"pmos_w": 2.0, "nmos_w": 1.0}
-OUTPUT = {"pmos_w": 1.2, "nmos_w": 0.6}
-LOGIC = {"pmos_w": 0.6, "nmos_w": 0.3}
-DAC_SWITCH_W = 0.5
+# Supply change and history are judged at these corners, the slow one recovering last
+JUDGED = ("mos_tt", "mos_ss")
+
+# Fixed sizes in um; every DAC and mirror device is built from identical fingers
+UNIT = {"w": 2.0, "l": 2.0}
+DAC_SWITCH = {"w": 0.5, "l": 0.13}
 PD_SWITCH_W = 2.0
 PULL_W = 0.5
-DECOUPLE = {"w": 4.0, "l": 4.0}
+PMOS_FINGER = {"w": 2.0, "l": 4.0}
+PMOS_DIODE_FINGERS = 2
+NMOS_FINGER = {"w": 1.0, "l": 2.0}
+STAGE_SWITCH = {"w": 1.0, "l": 0.13}
+RESET_PMOS_W = 0.6
+SHORT_L = 0.13
+LOGIC = {"pmos_w": 0.6, "nmos_w": 0.3}
+REFERENCE_FINGERS = 16
+
+# Candidates
+STAGE_COUNTS = (1, 2)
+BASE_FINGERS = (48, 56, 64)
+STARVE_FINGERS = (3, 4)
+RESTORE_PMOS_W = (4.0, 5.0)
+DIODE_FINGERS = (2, 4)
+COPY_FINGERS = (4,)
+START_UNIT_UA = 0.3
+SOLVE_ROUNDS = 8
 
 
 class SizingError(RuntimeError):
     pass
 
 
-def header(corner, what):
-    return [f"* {what} {corner}", f".lib {LIBRARY} {corner}", f".temp {CORNERS[corner]}", f"vdd vdd 0 {VDD}"]
+def line_subckt(size):
+    """SPICE subcircuit of the edge line for one candidate, in the topology of the schematic."""
+    unit = f"w={{w}}u l={UNIT['l']}u ng={{ng}}"
+    lines = [".subckt line in out c0 c1 c2 c3 pd vbn vdd vss"]
+
+    # Code and power-down inverters
+    for source, inverted in [("pd", "pdb")] + [(f"c{k}", f"cb{k}") for k in range(4)]:
+        lines.append(f"xi{source}n {inverted} {source} vss vss sg13_lv_nmos w={LOGIC['nmos_w']}u l={SHORT_L}u")
+        lines.append(f"xi{source}p {inverted} {source} vdd vdd sg13_lv_pmos w={LOGIC['pmos_w']}u l={SHORT_L}u")
+
+    # Binary DAC and base
+    for bit in range(4):
+        fingers = 2 ** bit
+        lines.append(f"xu{bit} u{bit} vbn vss vss sg13_lv_nmos " + unit.format(w=UNIT["w"] * fingers, ng=fingers))
+        lines.append(f"xw{bit} ndac cb{bit} u{bit} vss sg13_lv_nmos w={DAC_SWITCH['w']}u l={DAC_SWITCH['l']}u")
+    lines.append("xb ndac vbn vss vss sg13_lv_nmos " + unit.format(w=UNIT["w"] * size["base"], ng=size["base"]))
+
+    # Power-down switch and mirrors
+    lines.append(f"xoff vp pdb ndac vss sg13_lv_nmos w={PD_SWITCH_W}u l={SHORT_L}u")
+    lines.append(f"xpu vp pdb vdd vdd sg13_lv_pmos w={PULL_W}u l={SHORT_L}u")
+    def pmos(fingers):
+        return f"w={PMOS_FINGER['w'] * fingers}u l={PMOS_FINGER['l']}u ng={fingers}"
+
+    lines.append(f"xpd vp vp vdd vdd sg13_lv_pmos {pmos(PMOS_DIODE_FINGERS)}")
+    lines.append(f"xpc vn vp vdd vdd sg13_lv_pmos {pmos(size['copy'])}")
+    lines.append(f"xnd vn vn vss vss sg13_lv_nmos w={NMOS_FINGER['w'] * size['diode']}u l={NMOS_FINGER['l']}u ng={size['diode']}")
+    lines.append(f"xnpd vn pd vss vss sg13_lv_nmos w={PULL_W}u l={SHORT_L}u")
+
+    # Edge stages
+    node = "in"
+    starve = f"w={NMOS_FINGER['w'] * size['starve']}u l={NMOS_FINGER['l']}u ng={size['starve']}"
+    for k in range(size["stages"]):
+        out = "out" if k == size["stages"] - 1 else f"x{k + 1}"
+        lines.append(f"xsp{k} y{k} {node} vdd vdd sg13_lv_pmos w={RESET_PMOS_W}u l={SHORT_L}u")
+        lines.append(f"xsw{k} y{k} {node} s{k} vss sg13_lv_nmos w={STAGE_SWITCH['w']}u l={STAGE_SWITCH['l']}u")
+        lines.append(f"xst{k} s{k} vn vss vss sg13_lv_nmos {starve}")
+        lines.append(f"xrp{k} {out} y{k} vdd vdd sg13_lv_pmos w={size['restore_p']}u l={SHORT_L}u")
+        lines.append(f"xrn{k} {out} y{k} vss vss sg13_lv_nmos w={size['restore_p'] / 2:g}u l={SHORT_L}u")
+        node = out
+    lines.append(".ends")
+    return lines
 
 
-def switch_deck(corner):
-    """Stage switches at full gate drive and half-supply drain."""
-    lines = header(corner, "stage switches")
-    lines += [f"vgn gn 0 {VDD}", f"vdn dn 0 {VDD / 2}", f"xsn dn gn 0 0 sg13_lv_nmos w={STAGE_SWITCH['nmos_w']}u l={STAGE_SWITCH['l']}u"]
-    lines += ["vgp gp 0 0", f"vdp dp 0 {VDD / 2}", f"xsp dp gp vdd vdd sg13_lv_pmos w={STAGE_SWITCH['pmos_w']}u l={STAGE_SWITCH['l']}u"]
-    return lines, [("switch_n_ua", "-i(vdn)*1e6"), ("switch_p_ua", "i(vdp)*1e6")]
+def deck(size, unit_ua, corner, vdd, codes, history=False):
+    """Deck that prints the rising delay of each code with the reference current fixed.
 
-
-def unit_deck(corner, unit_current):
-    """Unit sources of each candidate length against their reference, at two drain voltages."""
-    lines = header(corner, "unit sources")
-    probes = []
-    for index, length in enumerate(UNIT_L_CHOICES):
-        ref = f"r{index}"
-        lines.append(f"iref{index} vdd {ref} {REFERENCE_UNITS * unit_current}u")
-        lines.append(f"xref{index} {ref} {ref} 0 0 sg13_lv_nmos w={REFERENCE_UNITS * UNIT_W}u l={length}u")
-        for step, vds in enumerate(UNIT_VDS):
-            lines.append(f"vu{index}_{step} u{index}_{step} 0 {vds}")
-            lines.append(f"xu{index}_{step} u{index}_{step} {ref} 0 0 sg13_lv_nmos w={UNIT_W}u l={length}u")
-            probes.append((f"unit_{index}_{step}_ua", f"-i(vu{index}_{step})*1e6"))
-    return lines, probes
-
-
-def diode_deck(corner, current):
-    """PMOS and NMOS diodes of each candidate width at the largest DAC current."""
-    lines = header(corner, "diodes")
-    probes = []
-    for index, width in enumerate(PMOS_DIODE_CHOICES):
-        lines += [f"ip{index} p{index} 0 {current}u", f"xp{index} p{index} p{index} vdd vdd sg13_lv_pmos w={width}u l={DIODE_L}u"]
-        probes.append((f"pmos_{index}_v", f"v(p{index})"))
-    for index, width in enumerate(NMOS_DIODE_CHOICES):
-        lines += [f"in{index} vdd n{index} {current}u", f"xn{index} n{index} n{index} 0 0 sg13_lv_nmos w={width}u l={DIODE_L}u"]
-        probes.append((f"nmos_{index}_v", f"v(n{index})"))
-    return lines, probes
-
-
-def run_op(lines, probes, workdir):
-    """Run one operating point in its own folder and read back every probe."""
-    control = [".control", "set num_threads=1", "op"]
-    for name, expression in probes:
-        control += [f"let {name} = {expression}", f'echo "{name} = $&{name}"']
-    control += [".endc", ".end"]
-    text = "\n".join(lines + control) + "\n"
-    workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / "sweep.sp").write_text(text)
-    init = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    if not init.exists():
-        raise SizingError(f"kit file missing: {init}")
-    shutil.copy(init, workdir / ".spiceinit")
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    if shutil.which("ngspice") is None:
-        raise SizingError("ngspice is not on PATH")
-    result = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=workdir, env=env, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise SizingError(f"ngspice failed in {workdir}: {result.stderr.strip()[-300:]}")
-    return parse_probes(result.stdout, [name for name, _ in probes])
+    With history, code 8 gets a second strobe 5 ns after the first, and both delays are printed.
+    """
+    lines = [f"* edge line {corner} {vdd} V", f".lib {LIBRARY} {corner}", f".temp {CORNERS[corner]}",
+             f"vdd vdd 0 {vdd}", "vss vss 0 0"]
+    lines += line_subckt(size)
+    lines.append(f"iref vdd vbn {unit_ua * REFERENCE_FINGERS:.6g}u")
+    lines.append(f"xref vbn vbn vss vss sg13_lv_nmos w={UNIT['w'] * REFERENCE_FINGERS}u l={UNIT['l']}u ng={REFERENCE_FINGERS}")
+    second = f" 2600p {vdd} 2620p 0 {100 + HISTORY_GAP_PS}p 0 {120 + HISTORY_GAP_PS}p {vdd}" if history else ""
+    lines += ["vpd pd 0 0", f"vin in 0 pwl(0 0 100p 0 120p {vdd}{second})"]
+    lines += [f"vk{k} c{k} 0 0" for k in range(4)]
+    lines += ["xdut in out c0 c1 c2 c3 pd vbn vdd vss line", "cload out vss 3f"]
+    lines += [".control", "set num_threads=1"]
+    for code in codes:
+        lines += [f"alter vk{k} dc = {vdd if (code >> k) & 1 else 0}" for k in range(4)]
+        stop = f"{(HISTORY_GAP_PS + 1200) / 1000}n" if history else "1.2n"
+        lines += [f"tran 1p {stop} 0 2p", f"meas tran delay trig v(in) val={vdd / 2} rise=1 targ v(out) val={vdd / 2} rise=1",
+                  "let supply = -i(vdd)", "meas tran standing find supply at=90p",
+                  f'echo "delay_{code} = $&delay"', f'echo "standing_{code} = $&standing"']
+        if history:
+            lines += [f"meas tran later trig v(in) val={vdd / 2} rise=2 targ v(out) val={vdd / 2} rise=2",
+                      f'echo "later_{code} = $&later"']
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
 def parse_probes(text, names):
@@ -126,98 +151,182 @@ def parse_probes(text, names):
     return values
 
 
-def step_error(low_ua, high_ua):
-    """Error of one code step, in units, from the drift of every unit that is on."""
-    if low_ua <= 0 or high_ua <= 0:
-        raise SizingError(f"unit current not positive: {low_ua}, {high_ua} uA")
-    drift = abs(high_ua - low_ua) / max(low_ua, high_ua)
-    return drift * (BASE_UNITS + CODE_UNITS) / CODE_UNITS
+def simulate(text, names, workdir):
+    """Run one deck in its own folder and read back every named value."""
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / "sweep.sp").write_text(text)
+    init = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    if not init.exists():
+        raise SizingError(f"kit file missing: {init}")
+    shutil.copy(init, workdir / ".spiceinit")
+    if shutil.which("ngspice") is None:
+        raise SizingError("ngspice is not on PATH")
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=workdir, env=env, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise SizingError(f"ngspice failed in {workdir}: {result.stderr.strip()[-300:]}")
+    return parse_probes(result.stdout, names)
 
 
-def smallest(choices, passes, what):
-    """First choice for which every corner passes."""
-    for choice in choices:
-        if all(passes(choice, corner) for corner in CORNERS):
-            return choice
-    raise SizingError(f"no {what} among {choices[0]:g} to {choices[-1]:g} um meets its target at every corner")
+def delays(size, unit_ua, workdir, corner="mos_tt", vdd=VDD, codes=(MID_CODE,)):
+    """Rising delays in ps and standing currents in uA by code."""
+    names = [f"{kind}_{code}" for code in codes for kind in ("delay", "standing")]
+    values = simulate(deck(size, unit_ua, corner, vdd, codes), names, workdir)
+    return ({code: values[f"delay_{code}"] * 1e12 for code in codes},
+            {code: values[f"standing_{code}"] * 1e6 for code in codes})
 
 
-def round_up(value, grid=0.1):
-    return round(math.ceil(value / grid - 1e-9) * grid, 3)
+def history(size, unit_ua, workdir, corner="mos_tt"):
+    """Code-8 delay of an edge 5 ns after another, less the delay from rest, in ps."""
+    names = [f"delay_{MID_CODE}", f"later_{MID_CODE}", f"standing_{MID_CODE}"]
+    values = simulate(deck(size, unit_ua, corner, VDD, (MID_CODE,), history=True), names, workdir)
+    return (values[f"later_{MID_CODE}"] - values[f"delay_{MID_CODE}"]) * 1e12
 
 
-def size(workdir):
-    # Starving current at code 0: a fixed fraction of the PMOS switch at mos_tt
-    switches = {}
-    units = {}
-    for corner in CORNERS:
-        lines, probes = switch_deck(corner)
-        switches[corner] = run_op(lines, probes, workdir / f"switch_{corner}")
-    stage_ua = STARVE_FRACTION * switches["mos_tt"]["switch_p_ua"]
-    dac_max_ua = stage_ua / PMOS_MIRROR_RATIO
-    unit_ua = dac_max_ua / (BASE_UNITS + CODE_UNITS)
+def next_current(points, target):
+    """Next unit current from the (current, span) points so far, by secant in log-log."""
+    if not points:
+        raise SizingError("no span measured yet")
+    if any(current <= 0 or span <= 0 for current, span in points):
+        raise SizingError(f"span and current must be positive: {points}")
+    if len(points) == 1:
+        current, span = points[0]
+        return current * span / target
+    (x0, y0), (x1, y1) = [(math.log(c), math.log(s)) for c, s in points[-2:]]
+    slope = (y1 - y0) / (x1 - x0) if x1 != x0 else -1.0
 
-    # Unit length: the shortest for which the DAC node's drift over one code moves the
-    # current of all units that are on by less than a tenth of a unit
-    for corner in CORNERS:
-        lines, probes = unit_deck(corner, unit_ua)
-        units[corner] = run_op(lines, probes, workdir / f"unit_{corner}")
+    # The span falls as the current rises; a flat or rising piece is treated as inverse
+    slope = min(slope, -0.2)
+    return math.exp(x1 + (math.log(target) - y1) / slope)
 
-    def unit_flat(length, corner):
-        index = UNIT_L_CHOICES.index(length)
-        low, high = units[corner][f"unit_{index}_0_ua"], units[corner][f"unit_{index}_1_ua"]
-        return step_error(low, high) <= STEP_ERROR_MAX
 
-    unit_l = smallest(UNIT_L_CHOICES, unit_flat, "unit length")
+def solve_current(size, workdir):
+    """Unit current whose span from code 0 to code 15 is the target at mos_tt."""
+    points = []
+    current = START_UNIT_UA
+    for round_number in range(SOLVE_ROUNDS):
+        found, _ = delays(size, current, workdir / f"solve{round_number}", codes=(0, 15))
+        span = found[15] - found[0]
+        points.append((current, span))
+        if abs(span / SPAN_TARGET_PS - 1) <= SPAN_TOLERANCE:
+            return current
+        current = next_current(points, SPAN_TARGET_PS)
+    raise SizingError(f"span did not reach {SPAN_TARGET_PS} ps in {SOLVE_ROUNDS} rounds: {points}")
 
-    # Diodes: the PMOS keeps the DAC node over its headroom, the NMOS keeps its gate low
-    diodes = {}
-    for corner in CORNERS:
-        lines, probes = diode_deck(corner, dac_max_ua)
-        diodes[corner] = run_op(lines, probes, workdir / f"diode_{corner}")
 
-    def pmos_headroom(width, corner):
-        return diodes[corner][f"pmos_{PMOS_DIODE_CHOICES.index(width)}_v"] >= DAC_HEADROOM_MIN
+def sensitivity(nominal, low, high):
+    """Percent change of the delay at the low and the high supply against the nominal one."""
+    if nominal <= 0:
+        raise SizingError(f"nominal delay {nominal} ps is not positive")
+    return (low / nominal - 1) * 100, (high / nominal - 1) * 100
 
-    def nmos_low(width, corner):
-        return diodes[corner][f"nmos_{NMOS_DIODE_CHOICES.index(width)}_v"] <= NMOS_DIODE_VGS_MAX
 
-    pmos_w = smallest(PMOS_DIODE_CHOICES, pmos_headroom, "PMOS diode width")
-    nmos_w = smallest(NMOS_DIODE_CHOICES, nmos_low, "NMOS diode width")
+def trimmed(size, unit_ua, mid_ps, corner, workdir):
+    """Span and top step at a corner, with the current scaled as the trim would scale it."""
+    found, _ = delays(size, unit_ua, workdir / "untrimmed", corner=corner)
+    scaled = unit_ua * found[MID_CODE] / mid_ps
+    found, _ = delays(size, scaled, workdir / "trimmed", corner=corner, codes=(0, 14, 15))
+    return found[15] - found[0], found[15] - found[14]
 
-    # Starving devices; the pull-down carries more, which evens the two edges in the delay bench
-    pmos_starve_ua = stage_ua
-    nmos_starve_ua = NMOS_OVER_PMOS * stage_ua
-    starve_p = round_up(pmos_w * pmos_starve_ua / dac_max_ua)
-    starve_n = round_up(nmos_w * nmos_starve_ua / dac_max_ua)
 
-    figures = {
-        "switch_p_ua": switches["mos_tt"]["switch_p_ua"],
-        "switch_n_ua": switches["mos_tt"]["switch_n_ua"],
-        "stage_ua": stage_ua,
-        "dac_max_ua": dac_max_ua,
-        "vp_min_v": min(diodes[c][f"pmos_{PMOS_DIODE_CHOICES.index(pmos_w)}_v"] for c in CORNERS),
-        "vn_max_v": max(diodes[c][f"nmos_{NMOS_DIODE_CHOICES.index(nmos_w)}_v"] for c in CORNERS),
+def evaluate(size, workdir):
+    """Figures of one candidate, or None where it cannot meet the span."""
+    try:
+        unit_ua = solve_current(size, workdir)
+        found, standing = delays(size, unit_ua, workdir / "codes", codes=(0, 7, 8, 14, 15))
+        supply = {}
+        for corner in JUDGED:
+            mid, _ = delays(size, unit_ua, workdir / f"{corner}_mid", corner=corner)
+            low, _ = delays(size, unit_ua, workdir / f"{corner}_low", corner=corner, vdd=SUPPLIES[0])
+            high, _ = delays(size, unit_ua, workdir / f"{corner}_high", corner=corner, vdd=SUPPLIES[1])
+            supply[corner] = sensitivity(mid[MID_CODE], low[MID_CODE], high[MID_CODE])
+        later_ps = max((history(size, unit_ua, workdir / f"{corner}_history", corner) for corner in JUDGED), key=abs)
+        corners = {corner: trimmed(size, unit_ua, found[MID_CODE], corner, workdir / corner)
+                   for corner in CORNERS if corner != "mos_tt"}
+    except SizingError as error:
+        print(f"sizing: {describe(size)}: {error}", flush=True)
+        return None
+    steps = [found[15] - found[14], found[8] - found[7], found[15] - found[0]]
+    corners["mos_tt"] = (steps[2], steps[0])
+    low_pct, high_pct = sensitivity(found[MID_CODE], low[MID_CODE], high[MID_CODE])
+    return {
+        "size": size, "unit_ua": unit_ua, "mid_ps": found[MID_CODE], "span_ps": steps[2],
+        "top_step_ps": steps[0], "mid_step_ps": steps[1], "standing_ua": standing[MID_CODE],
+        "low_pct": low_pct, "high_pct": high_pct, "history_ps": later_ps,
+        "least_span_ps": min(span for span, _ in corners.values()),
+        "largest_step_ps": max(step for _, step in corners.values()),
     }
-    sizes = {
-        "dac": {"unit_w": UNIT_W, "unit_l": unit_l, "unit_current_ua": round(unit_ua, 3), "base_units": BASE_UNITS,
-                "reference_units": REFERENCE_UNITS, "switch_w": DAC_SWITCH_W, "switch_l": 0.13, "pd_switch_w": PD_SWITCH_W},
-        "mirror": {"pmos_w": pmos_w, "pmos_l": DIODE_L, "nmos_w": nmos_w, "nmos_l": DIODE_L,
-                   "pull_w": PULL_W, "decouple_w": DECOUPLE["w"], "decouple_l": DECOUPLE["l"]},
-        "starve": {"pmos_w": starve_p, "nmos_w": starve_n, "l": DIODE_L},
-        "stage": {"switch_pmos_w": STAGE_SWITCH["pmos_w"], "switch_nmos_w": STAGE_SWITCH["nmos_w"], "l": STAGE_SWITCH["l"],
-                  "restore_pmos_w": RESTORE["pmos_w"], "restore_nmos_w": RESTORE["nmos_w"],
-                  "output_pmos_w": OUTPUT["pmos_w"], "output_nmos_w": OUTPUT["nmos_w"],
+
+
+def describe(size):
+    return (f"{size['stages']} stage(s), base {size['base']}, starve {size['starve']}, diode {size['diode']}, "
+            f"copy {size['copy']} fingers, restoring PMOS {size['restore_p']:g} um")
+
+
+def admissible(result):
+    return (result["largest_step_ps"] <= STEP_MAX_PS and result["least_span_ps"] >= SPAN_MIN_PS
+            and result["standing_ua"] <= STANDING_MAX_UA
+            and result["mid_ps"] <= MID_DELAY_MAX_PS and abs(result["history_ps"]) <= HISTORY_MAX_PS)
+
+
+def pick(results):
+    """The admissible candidate whose worst supply change is least; ties go to fewer stages."""
+    kept = [result for result in results if result is not None and admissible(result)]
+    if not kept:
+        raise SizingError("no candidate meets the span, step, standing-current, delay and history targets")
+    return min(kept, key=lambda r: (max(abs(r["low_pct"]), abs(r["high_pct"])), r["size"]["stages"]))
+
+
+def corner_report(size, unit_ua, workdir):
+    """Code-8 delay at each corner and supply with the reference current fixed, and its history."""
+    report = {}
+    for corner in CORNERS:
+        row = {"history": history(size, unit_ua, workdir / f"{corner}_history", corner)}
+        for vdd in (SUPPLIES[0], VDD, SUPPLIES[1]):
+            found, standing = delays(size, unit_ua, workdir / f"{corner}_{vdd}", corner=corner, vdd=vdd)
+            row[vdd] = found[MID_CODE]
+            if vdd == VDD:
+                row["standing"] = standing[MID_CODE]
+        report[corner] = row
+    return report
+
+
+def candidates():
+    for stages, base, starve, restore_p, diode, copy in itertools.product(
+            STAGE_COUNTS, BASE_FINGERS, STARVE_FINGERS, RESTORE_PMOS_W, DIODE_FINGERS, COPY_FINGERS):
+        yield {"stages": stages, "base": base, "starve": starve, "restore_p": restore_p, "diode": diode, "copy": copy}
+
+
+def to_sizes(best):
+    size = best["size"]
+    return {
+        "dac": {"unit_w": UNIT["w"], "unit_l": UNIT["l"], "unit_current_ua": round(best["unit_ua"], 4),
+                "base_fingers": size["base"], "reference_fingers": REFERENCE_FINGERS,
+                "switch_w": DAC_SWITCH["w"], "switch_l": DAC_SWITCH["l"], "pd_switch_w": PD_SWITCH_W},
+        "mirror": {"pmos_finger_w": PMOS_FINGER["w"], "pmos_l": PMOS_FINGER["l"],
+                   "pmos_diode_fingers": PMOS_DIODE_FINGERS, "pmos_copy_fingers": size["copy"],
+                   "nmos_finger_w": NMOS_FINGER["w"], "nmos_l": NMOS_FINGER["l"], "diode_fingers": size["diode"],
+                   "pull_w": PULL_W},
+        "stage": {"count": size["stages"], "starve_fingers": size["starve"],
+                  "switch_w": STAGE_SWITCH["w"], "reset_pmos_w": RESET_PMOS_W,
+                  "restore_pmos_w": size["restore_p"], "restore_nmos_w": size["restore_p"] / 2, "l": SHORT_L,
                   "logic_pmos_w": LOGIC["pmos_w"], "logic_nmos_w": LOGIC["nmos_w"]},
     }
-    return sizes, figures
 
 
-def to_toml(sizes, figures):
+def to_toml(sizes, best, report):
     lines = ["# Generated by design/uwb_tx/sizing.py (make sizes); edit the script, not this file", ""]
-    lines.append("# Operating points behind the choice, at mos_tt unless named")
-    for name, value in figures.items():
-        lines.append(f"# {name} = {value:.4g}")
+    lines.append("# Schematic figures of the choice; delays in ps at code 8 with the reference current fixed")
+    lines.append(f"# mos_tt: span {best['span_ps']:.1f}, step 14 to 15 {best['top_step_ps']:.2f}, "
+                 f"step 7 to 8 {best['mid_step_ps']:.2f}, standing {best['standing_ua']:.1f} uA")
+    lines.append(f"# three corners, trim emulated: least span {best['least_span_ps']:.1f}, "
+                 f"largest step {best['largest_step_ps']:.2f}")
+    lines.append("# each corner: code-8 delay, its change at the low and the high supply, "
+                 "an edge 5 ns after another against one from rest")
+    for corner, row in report.items():
+        low, high = sensitivity(row[VDD], row[SUPPLIES[0]], row[SUPPLIES[1]])
+        lines.append(f"# {corner}: {row[VDD]:.1f} ps, {low:+.2f} % at {SUPPLIES[0]} V, "
+                     f"{high:+.2f} % at {SUPPLIES[1]} V, history {row['history']:+.2f} ps, standing {row['standing']:.1f} uA")
     for table, values in sizes.items():
         lines += ["", f"[{table}]"]
         for key, value in values.items():
@@ -228,17 +337,32 @@ def to_toml(sizes, figures):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", required=True)
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once, one thread each")
     args = parser.parse_args(argv)
     with tempfile.TemporaryDirectory(prefix="sizing-") as folder:
+        root = Path(folder)
         try:
-            print("sizing: operating-point sweeps at", ", ".join(CORNERS), flush=True)
-            sizes, figures = size(Path(folder))
+            sizes_list = list(candidates())
+            print(f"sizing: {len(sizes_list)} candidates at mos_tt, span target {SPAN_TARGET_PS} ps", flush=True)
+            with ThreadPoolExecutor(args.jobs) as pool:
+                results = list(pool.map(lambda pair: evaluate(pair[1], root / f"c{pair[0]}"), enumerate(sizes_list)))
+            for result in results:
+                if result is not None:
+                    print(f"sizing: {describe(result['size'])}: unit {result['unit_ua']:.4f} uA, "
+                          f"code 8 {result['mid_ps']:.1f} ps, trimmed span {result['least_span_ps']:.1f} ps "
+                          f"and step {result['largest_step_ps']:.2f} ps at worst, "
+                          f"supply {result['low_pct']:+.2f} / {result['high_pct']:+.2f} % and history "
+                          f"{result['history_ps']:+.2f} ps at worst, standing {result['standing_ua']:.1f} uA", flush=True)
+            best = pick(results)
+            print(f"sizing: chose {describe(best['size'])}", flush=True)
+            report = corner_report(best["size"], best["unit_ua"], root / "report")
         except SizingError as error:
             print(f"error: {error}", file=sys.stderr)
             return 2
-    Path(args.out).write_text(to_toml(sizes, figures))
-    for name, value in figures.items():
-        print(f"sizing: {name} = {value:.4g}")
+    text = to_toml(to_sizes(best), best, report)
+    Path(args.out).write_text(text)
+    for line in text.splitlines()[2:10]:
+        print(f"sizing: {line[2:]}")
     print(f"sizing: wrote {args.out}")
     return 0
 

@@ -1,4 +1,4 @@
-"""Rows of devices in tap rings, joined by one routing channel"""
+"""Rows of devices in tap rings, joined by routing channels"""
 
 from dataclasses import dataclass
 
@@ -17,8 +17,9 @@ SELECT_OVER_TAP = 100
 SELECT_OVER_ACTIVE = 300
 WELL_OVER_RING = 400
 
-# Back-side straps, below the deepest active of the two devices
+# Back-side straps, below the deepest active of the two devices; a Metal2 strap's centre
 STRAP = (200, 400)
+STRAP_OVER = 350
 
 # Channel wires; a run of at least MIN_RUN keeps a wire over the least metal area
 WIRE = 200
@@ -28,6 +29,12 @@ VIA_SPACED = PITCH
 TRACK_GAP = 400
 TRACK_PITCH = 520
 
+# Bridges from the local channel to the shared one, in the gap between the two regions
+BRIDGE_MARGIN = 800
+
+# Track layer and the via from the stub layer down or up to it, by region
+TRACK_LAYERS = {"local": ("Metal1", ("Metal1", "Metal2")), "main": ("Metal3", ("Metal2", "Metal3"))}
+
 
 class LayoutError(RuntimeError):
     pass
@@ -35,12 +42,18 @@ class LayoutError(RuntimeError):
 
 @dataclass
 class Group:
-    """Devices in one row, in order, inside one tap ring."""
+    """Devices in one row, in order, inside one tap ring.
+
+    straps are joined along the back on Metal1; straps_over on Metal2, over the ring-net ties.
+    align names a device of a row placed before, under or over which the first device starts.
+    """
 
     name: str
     devices: list
     ring: str = "ptap"
     straps: tuple = ()
+    straps_over: tuple = ()
+    align: str = ""
 
     @property
     def ring_net(self):
@@ -53,24 +66,38 @@ class Pin:
     x: int
     y: int
     side: int
+    region: str = "main"
+    absolute: bool = False
 
 
 class Cell:
-    """A cell of two rows of groups facing one channel: bottom pins up, top pins down."""
+    """A cell of two rows of groups facing a channel: bottom pins up, top pins down.
 
-    def __init__(self, name, ports, bottom, top, supplies=("vdd", "vss")):
+    Groups in local_bottom and local_top sit at the left and have a channel of their own on Metal1,
+    which no Metal3 track crosses. A net of that channel that is a port or also has pins in the
+    shared channel is bridged to it once, right of the local groups.
+    """
+
+    def __init__(self, name, ports, bottom, top, local_bottom=(), local_top=(), supplies=("vdd", "vss")):
         self.name = name
         self.ports = list(ports)
         self.bottom = list(bottom)
         self.top = list(top)
+        self.local_bottom = list(local_bottom)
+        self.local_top = list(local_top)
         self.supplies = supplies
-        self.tracks = {}
+        self.tracks = {"local": {}, "main": {}}
+        self.track_counts = {"local": 0, "main": 0}
         self.pins = []
-        self.rings = {}
+        self.bridges = {}
         self.check()
 
+    @property
+    def track_count(self):
+        return max(self.track_counts.values())
+
     def groups(self):
-        return self.bottom + self.top
+        return self.local_bottom + self.local_top + self.bottom + self.top
 
     def devices(self):
         return [dev for group in self.groups() for dev in group.devices]
@@ -81,7 +108,7 @@ class Cell:
         if twice:
             raise LayoutError(f"device names used twice: {', '.join(twice)}")
         for dev in self.devices():
-            devices.check_size(dev.kind, dev.w, dev.l)
+            devices.check_size(dev.kind, dev.w, dev.l, dev.ng)
         for group in self.groups():
             kinds = {dev.kind for dev in group.devices}
             want = "nmos" if group.ring == "ptap" else "pmos"
@@ -89,38 +116,82 @@ class Cell:
                 raise LayoutError(f"group {group.name}: a {group.ring} ring holds only {want} devices")
 
     # Placement
+    def place_row(self, row, x, region, placed=()):
+        for group in row:
+            x += RING_WIDTH + RING_SIDE_CLEAR
+            if group.align:
+                found = [dev for dev in placed if dev.name == group.align]
+                if not found:
+                    raise LayoutError(f"group {group.name}: device {group.align} is not in a row placed before")
+                x = max(x, found[0].x0)
+            start = x
+            for dev in group.devices:
+                columns, strips, width = devices.footprint(dev)
+                dev.x0 = x
+                dev.columns = {term: x + offset for term, offset in columns.items()}
+                dev.strips = [(x + offset, term) for offset, term in strips]
+                x += width
+            last = group.devices[-1]
+            right = last.columns["g"] + devices.GATE_PAD
+            group.span = (start, right)
+            group.region = region
+            x = right + RING_SIDE_CLEAR + RING_WIDTH + GROUP_GAP
+        return x - GROUP_GAP
+
     def place(self):
+        local_end = 0
+        for row in (self.local_bottom, self.local_top):
+            if row:
+                placed = [dev for group in self.local_bottom for dev in group.devices]
+                local_end = max(local_end, self.place_row(row, 0, "local", placed))
+        self.local_end = local_end
+        self.bridge_count = 0
+        if local_end:
+            self.assign_bridges()
+        main_start = self.main_start()
         for row in (self.bottom, self.top):
-            x = 0
-            for group in row:
-                x += RING_WIDTH + RING_SIDE_CLEAR
-                start = x
-                for dev in group.devices:
-                    columns, width = devices.footprint(dev)
-                    dev.x0 = x
-                    dev.columns = {term: x + offset for term, offset in columns.items()}
-                    x += width
-                last = group.devices[-1]
-                right = last.columns["g"] + devices.GATE_PAD
-                group.span = (start, right)
-                x = right + RING_SIDE_CLEAR + RING_WIDTH + GROUP_GAP
+            self.place_row(row, main_start, "main", [dev for group in self.bottom for dev in group.devices])
+
+    def local_nets(self):
+        return {net for group in self.local_bottom + self.local_top for dev in group.devices
+                for net in dev.nets().values()} | {group.ring_net for group in self.local_bottom + self.local_top}
+
+    def main_nets(self):
+        return {net for group in self.bottom + self.top for dev in group.devices
+                for net in dev.nets().values()} | {group.ring_net for group in self.bottom + self.top}
+
+    def assign_bridges(self):
+        """Place one bridge for each local net that is a port or reaches the main groups."""
+        shared = sorted(net for net in self.local_nets() if net in self.ports or net in self.main_nets())
+        x = self.local_end + BRIDGE_MARGIN
+        self.bridges = {}
+        for net in shared:
+            self.bridges[net] = x
+            x += VIA_SPACED
+        self.bridge_count = len(shared)
+
+    def main_start(self):
+        if not self.local_end:
+            return 0
+        return self.local_end + 2 * BRIDGE_MARGIN + VIA_SPACED * max(self.bridge_count - 1, 0)
 
     # Pins and channel tracks
     def collect_pins(self):
         self.pins = []
-        for side, row in ((1, self.bottom), (-1, self.top)):
+        rows = ((1, self.local_bottom), (-1, self.local_top), (1, self.bottom), (-1, self.top))
+        for side, row in rows:
             for group in row:
-                strapped = set(group.straps)
+                strapped = set(group.straps) | set(group.straps_over)
                 for dev in group.devices:
-                    for term, net in dev.nets().items():
-                        if term != "g" and (net == group.ring_net or net in strapped):
+                    for x, term in dev.strips:
+                        net = dev.nets()[term]
+                        if net == group.ring_net or net in strapped:
                             continue
-                        u = devices.GATE_U if term == "g" else devices.PIN_U
-                        self.pins.append(Pin(net, dev.columns[term], u, side))
-                ring_x = self.ring_sides(group)
+                        self.pins.append(Pin(net, x, devices.PIN_U, side, group.region))
+                    self.pins.append(Pin(dev.g, dev.columns["g"], devices.GATE_U, side, group.region))
                 u_edge = RING_FRONT + RING_WIDTH // 2
-                for x in ring_x:
-                    self.pins.append(Pin(group.ring_net, x, u_edge, side))
+                for x in self.ring_sides(group):
+                    self.pins.append(Pin(group.ring_net, x, u_edge, side, group.region))
                 group.side = side
 
     def ring_sides(self, group):
@@ -128,61 +199,77 @@ class Cell:
         right = group.span[1] + RING_SIDE_CLEAR + RING_WIDTH // 2
         return left, right
 
-    def spans(self):
+    def region_pins(self, region):
+        return [pin for pin in self.pins if pin.region == region]
+
+    def spans(self, region):
         """Extent of each net's wire along the channel, widened to the least metal run."""
+        pins = self.region_pins(region)
         spans = {}
-        for net in {pin.net for pin in self.pins}:
-            xs = [pin.x for pin in self.pins if pin.net == net]
+        for net in {pin.net for pin in pins}:
+            xs = [pin.x for pin in pins if pin.net == net]
+            if region == "local" and net in self.bridges:
+                xs.append(self.bridges[net])
             left, right = min(xs) - VIA_HALF, max(xs) + VIA_HALF
             spans[net] = (left, max(right, left + MIN_RUN))
         return spans
 
-    def assign_tracks(self):
+    def assign_tracks(self, region="main"):
         """Constrained left-edge: fill tracks from the bottom, a net only above every net it must clear."""
-        spans = self.spans()
+        pins = self.region_pins(region)
+        spans = self.spans(region)
         below = {net: set() for net in spans}
-        for low in (pin for pin in self.pins if pin.side == 1):
-            for high in (pin for pin in self.pins if pin.side == -1):
+        for low in (pin for pin in pins if pin.side == 1 and not pin.absolute):
+            for high in (pin for pin in pins if pin.side == -1 and not pin.absolute):
                 if low.net != high.net and abs(low.x - high.x) < PITCH:
                     below[high.net].add(low.net)
         waiting = sorted(spans, key=lambda net: (spans[net][0], net))
-        self.tracks = {}
+        tracks = {}
         track = 0
         while waiting:
             reach = None
             placed = []
             for net in waiting:
-                if not below[net] <= set(self.tracks):
+                if not below[net] <= set(tracks):
                     continue
                 if reach is not None and spans[net][0] < reach + TRACK_GAP:
                     continue
-                self.tracks[net] = track
+                tracks[net] = track
                 placed.append(net)
                 reach = spans[net][1]
             if not placed:
                 raise LayoutError(f"{self.name}: channel constraints form a cycle among {', '.join(sorted(waiting))}")
             waiting = [net for net in waiting if net not in placed]
             track += 1
-        self.track_count = track
+        self.tracks[region] = tracks
+        self.track_counts[region] = track
+
+    def route(self):
+        """Assign the local tracks, add a shared-channel pin at each bridge, then assign the shared tracks."""
+        self.assign_tracks("local")
+        for net, x in self.bridges.items():
+            self.pins.append(Pin(net, x, self.track_y("local", net), 0, "main", absolute=True))
+        self.assign_tracks("main")
 
     # Drawing
     def build(self, layout):
-        import pya
-
         self.layout = layout
         self.top_cell = layout.create_cell(self.name)
         self.place()
         self.collect_pins()
-        self.assign_tracks()
         self.channel_bottom = RING_FRONT + RING_WIDTH
-        self.edge_top = self.channel_bottom + TRACK_PITCH * (self.track_count + 1) + RING_FRONT + RING_WIDTH
+        self.route()
+        self.edge_tops = {region: self.channel_bottom + TRACK_PITCH * (count + 1) + RING_FRONT + RING_WIDTH
+                          for region, count in self.track_counts.items()}
+        self.edge_top = self.edge_tops["main"]
         for group in self.groups():
-            edge = 0 if group.side == 1 else self.edge_top
+            edge = 0 if group.side == 1 else self.edge_tops[group.region]
             for dev in group.devices:
                 self.draw_device(dev, edge, group.side)
             self.draw_backside(group, edge)
             self.draw_ring(group, edge)
-        self.draw_channel()
+        for region in ("local", "main"):
+            self.draw_channel(region)
         self.draw_labels()
         return self.top_cell
 
@@ -219,12 +306,12 @@ class Cell:
 
     def draw_device(self, dev, edge, side):
         w = dev.w_nm
-        params = {"w": f"{dev.w:g}u", "l": f"{dev.l:g}u", "ng": 1}
+        params = {"w": f"{dev.w:g}u", "l": f"{dev.l:g}u", "ng": dev.ng}
         origin_y = edge - w if side == 1 else edge + w
         self.pcell(dev.kind, params, dev.x0, origin_y, mirror=side == -1)
         dev.edge, dev.side = edge, side
 
-        # Gate bar, contact and pad
+        # Gate bar across every finger, its contact and pad
         poly_left = dev.x0 + devices.POLY_START
         gate_x = dev.columns["g"]
         self.ubox("GatPoly", edge, side, poly_left, devices.GATE_BAR[0], gate_x + 150, devices.GATE_BAR[1])
@@ -234,10 +321,8 @@ class Cell:
         self.ubox("Metal1", edge, side, gate_x - pad, devices.GATE_U - pad, gate_x + pad, devices.GATE_U + pad)
 
         # Source and drain landings, large enough for the least Metal1 area
-        for term in ("s", "d"):
-            x = dev.columns[term]
+        for x, _ in dev.strips:
             self.ubox("Metal1", edge, side, x - 105, devices.PIN_U - 230, x + 105, devices.PIN_U + 220)
-
 
     def draw_backside(self, group, edge):
         side = group.side
@@ -247,27 +332,38 @@ class Cell:
 
         # Tie ring-net strips to the ring
         for dev in group.devices:
-            for term in ("s", "d"):
+            for x, term in dev.strips:
                 if dev.nets()[term] == group.ring_net:
-                    x = dev.columns[term]
                     self.ubox("Metal1", edge, side, x - half, -dev.w_nm, x + half, -(ring_inner + RING_WIDTH // 2))
 
         # Strap strips of one net along the back, below every device that the strap passes
         for net in group.straps:
-            ends = [(dev, term) for dev in group.devices for term in ("s", "d") if dev.nets()[term] == net]
+            ends = [(dev, x) for dev in group.devices for x, term in dev.strips if dev.nets()[term] == net]
             if len(ends) < 2:
                 raise LayoutError(f"group {group.name}: strap {net} has fewer than two ends")
-            xs = [dev.columns[term] for dev, term in ends]
+            xs = [x for _, x in ends]
             passed = [dev for dev in group.devices if dev.x0 < max(xs) and dev.x0 + devices.active_right(dev) > min(xs)]
             depth = max(dev.w_nm for dev in passed)
             for dev in passed:
-                for term in ("s", "d"):
-                    if min(xs) < dev.columns[term] < max(xs) and dev.nets()[term] == group.ring_net:
+                for x, term in dev.strips:
+                    if min(xs) < x < max(xs) and dev.nets()[term] == group.ring_net:
                         raise LayoutError(f"group {group.name}: strap {net} crosses the tie of {dev.name}")
-            for dev, term in ends:
-                x = dev.columns[term]
+            for dev, x in ends:
                 self.ubox("Metal1", edge, side, x - half, -dev.w_nm, x + half, -(depth + STRAP[0]))
             self.ubox("Metal1", edge, side, min(xs) - half, -(depth + STRAP[0]), max(xs) + half, -(depth + STRAP[1]))
+
+        # Straps over the ties: each strip runs to a via at the strap's depth, joined in Metal2
+        for net in group.straps_over:
+            xs = [x for dev in group.devices for x, term in dev.strips if dev.nets()[term] == net]
+            if len(xs) < 2:
+                raise LayoutError(f"group {group.name}: strap {net} has fewer than two ends")
+            u = -(deepest + STRAP_OVER)
+            for dev in group.devices:
+                for x, term in dev.strips:
+                    if dev.nets()[term] == net:
+                        self.ubox("Metal1", edge, side, x - half, -dev.w_nm, x + half, u - VIA_HALF)
+                        self.via("Metal1", "Metal2", x, self.y(edge, side, u))
+            self.ubox("Metal2", edge, side, min(xs) - WIRE // 2, u - WIRE // 2, max(xs) + WIRE // 2, u + WIRE // 2)
         group.ring_inner_back = ring_inner
 
     def draw_ring(self, group, edge):
@@ -318,16 +414,24 @@ class Cell:
                 self.ubox("Cont", edge, side, x - half, u - half, x + half, u + half)
             u += CONTACT_PITCH
 
-    def track_y(self, net):
-        return self.channel_bottom + TRACK_PITCH * (self.tracks[net] + 1)
+    def track_y(self, region, net):
+        return self.channel_bottom + TRACK_PITCH * (self.tracks[region][net] + 1)
 
-    def draw_channel(self):
+    def pin_y(self, pin):
+        if pin.absolute:
+            return pin.y
+        edge = 0 if pin.side == 1 else self.edge_tops[pin.region]
+        return self.y(edge, pin.side, pin.y)
+
+    def draw_channel(self, region):
+        track_layer, (lower, upper) = TRACK_LAYERS[region]
         half = WIRE // 2
         landed = {}
-        for pin in sorted(self.pins, key=lambda pin: (pin.net, pin.x)):
-            edge = 0 if pin.side == 1 else self.edge_top
-            y_pin = self.y(edge, pin.side, pin.y)
-            y_track = self.track_y(pin.net)
+        for pin in sorted(self.region_pins(region), key=lambda pin: (pin.net, pin.x)):
+            y_pin = self.pin_y(pin)
+            y_track = self.track_y(region, pin.net)
+
+            # A bridge arrives on the local track, in Metal1
             self.via("Metal1", "Metal2", pin.x, y_pin)
 
             # Land close stubs of one net on a single via, bridged in Metal2
@@ -335,28 +439,30 @@ class Cell:
             if previous is not None and pin.x - previous < VIA_SPACED:
                 self.box("Metal2", previous - half, y_track - VIA_HALF, pin.x + half, y_track + VIA_HALF)
             else:
-                self.via("Metal2", "Metal3", pin.x, y_track)
+                self.via(lower, upper, pin.x, y_track)
                 landed[pin.net] = pin.x
 
             # Keep short stubs over the metal's least area
             low, high = sorted((y_pin, y_track))
             if high - low < MIN_RUN:
-                high = low + MIN_RUN if pin.side == 1 else high
-                low = high - MIN_RUN if pin.side == -1 else low
+                if y_pin <= y_track:
+                    high = low + MIN_RUN
+                else:
+                    low = high - MIN_RUN
             self.box("Metal2", pin.x - half, low, pin.x + half, high)
-        for net, (left, right) in self.spans().items():
-            y = self.track_y(net)
-            self.box("Metal3", left, y - half, right, y + half)
+        for net, (left, right) in self.spans(region).items():
+            y = self.track_y(region, net)
+            self.box(track_layer, left, y - half, right, y + half)
 
     def draw_labels(self):
         import pya
 
         index = self.layout.layer(*kit.layer("Metal3.text"))
         for port in self.ports:
-            if port not in self.tracks:
-                raise LayoutError(f"{self.name}: port {port} has no wire in the channel")
-            xs = [pin.x for pin in self.pins if pin.net == port]
-            self.top_cell.shapes(index).insert(pya.Text(port, pya.Trans(min(xs), self.track_y(port))))
+            if port not in self.tracks["main"]:
+                raise LayoutError(f"{self.name}: port {port} has no wire in the shared channel")
+            xs = [pin.x for pin in self.region_pins("main") if pin.net == port]
+            self.top_cell.shapes(index).insert(pya.Text(port, pya.Trans(min(xs), self.track_y("main", port))))
 
     def bbox(self):
         box = self.top_cell.bbox()

@@ -84,3 +84,39 @@ def idac(prefix, bits, unit_w, unit_l, switch_w, switch_l, nets):
         switch = Mos(f"{prefix}W{bit}_{counts[bit]}", "nmos", switch_w, switch_l, nets["out"], nets["gate"][bit], inner, ground)
         cells.append((source, switch))
     return cells
+
+
+def edge_stages(prefix, count, sizes, nets, net_prefix=None):
+    """Devices of a chain of edge stages, as (NMOS row, PMOS row) in placement order.
+
+    Each stage holds its output low until the rising input edge discharges y through the switch
+    and the starve device on nets['bias']; the falling input edge resets y through the PMOS.
+    nets maps 'in', 'out', 'bias', 'high' and 'low'. sizes maps 'starve_fingers', 'starve_finger_w',
+    'starve_l', 'switch_w', 'reset_w', 'restore_p', 'restore_n' and 'short_l'. Inner nets are named
+    y0, s0, x1 and so on after net_prefix, which defaults to the lower-case device prefix.
+    """
+    inner = prefix.lower() if net_prefix is None else net_prefix
+    if count < 1:
+        raise DeviceError(f"stage count {count} must be at least 1")
+    high, low, short = nets["high"], nets["low"], sizes["short_l"]
+    fingers = sizes["starve_fingers"]
+    nmos, pmos = [], []
+    node = nets["in"]
+    for k in range(count):
+        y, s = f"{inner}y{k}", f"{inner}s{k}"
+        out = nets["out"] if k == count - 1 else f"{inner}x{k + 1}"
+        nmos += [
+            Mos(f"{prefix}ST{k}", "nmos", sizes["starve_finger_w"] * fingers, sizes["starve_l"], s, nets["bias"], low, low, ng=fingers),
+            Mos(f"{prefix}SW{k}", "nmos", sizes["switch_w"], short, y, node, s, low),
+            Mos(f"{prefix}RN{k}", "nmos", sizes["restore_n"], short, out, y, low, low),
+        ]
+        pmos += [
+            Mos(f"{prefix}SP{k}", "pmos", sizes["reset_w"], short, y, node, high, high),
+            Mos(f"{prefix}RP{k}", "pmos", sizes["restore_p"], short, out, y, high, high),
+        ]
+        node = out
+
+    # Space the fast gates off their drains, which halves the coupling of adjacent wires
+    for dev in nmos + pmos:
+        dev.gate_pitches = 2
+    return nmos, pmos

@@ -1,8 +1,8 @@
 * Ideal RC for the delay measure hand check
-.param cload=100f
+.param cload=1p
 
-* One step per code block, three wide pulses in the train block
-vin in 0 pwl(0 0 100p 0 101p 1.2 1600p 1.2 1601p 0)
+* One rising step per code block, and four strobes in the history block
+vin in 0 pwl(0 0 50p 0 51p 1.2 2550p 1.2 2551p 0)
 rin in out 1k
 cin out 0 {cload}
 
@@ -12,16 +12,18 @@ set wr_singlescale
 set wr_vecnames
 set appendwrite
 
-* Write one block per code, then the train block
+* Write one block per code, the strobe still high at the end
 let code = 0
 while code < 16
-  tran 1p 3.2n 0 1p
+  tran 1p 2.4n 0 1p
   wrdata delay_wave.txt v(in) v(out)
   let code = code + 1
 end
-alter @vin[pwl] = [ 0 0 200p 0 201p 1.2 1700p 1.2 1701p 0 3200p 0 3201p 1.2 4700p 1.2 4701p 0 6200p 0 6201p 1.2 7700p 1.2 7701p 0 ]
-tran 1p 9.2n 0 1p
-wrdata delay_wave.txt v(in) v(out)
+
+* Strobes at rest and 5, 10 and 20 ns after the one before
+alter @vin[pwl] = [ 0 0 50p 0 51p 1.2 2550p 1.2 2551p 0 5050p 0 5051p 1.2 7550p 1.2 7551p 0 15050p 0 15051p 1.2 17550p 1.2 17551p 0 35050p 0 35051p 1.2 37550p 1.2 37551p 0 ]
+tran 1p 40n 0 2p
+wrdata history_wave.txt v(in) v(out)
 .endc
 
 .end
