@@ -6,7 +6,7 @@
 
 vdd vdd 0 {vdd}
 vss vss 0 0
-iref vdd vbn 1.9696u
+iref vdd vbn 2.5632u
 xref vbn vbn vss vss sg13_lv_nmos w=32u l=2u ng=16 mm_ok=0
 vpd pd 0 0
 
@@ -36,10 +36,10 @@ set appendwrite
 * Trim ladder of bt: 32 currents, linear, from 1/1.4 to 1/0.6 of nominal. The target is the
 * extracted line's code-8 delay at mos_tt and the nominal current (nominal_mid_ps of
 * signoff sim signoff/uwb_tx.toml delay --corner mos_tt --samples 0).
-let nominal = 1.9696e-6
+let nominal = 2.5632e-6
 let low = 0.7142857
 let rung = 0.0307220
-let target = 306.23e-12
+let target = 296.28e-12
 let supply = @vdd[dc]
 let half = supply / 2
 echo "ladder $&low $&rung"
@@ -67,7 +67,7 @@ let code = 0
 * Measure code 8 at the nominal current; the window holds an untrimmed part 1.4 times slow
 alter vk3 dc = 1
 alter iref dc = $&nominal
-tran 1p 600p 0 8p
+tran 1p 500p 0 8p
 meas tran delay trig v(in) val=$&half rise=1 targ v(out) val=$&half rise=1
 echo "nominal $&delay"
 let nominal_delay = delay
@@ -91,7 +91,7 @@ let trial = below
 while trial <= above
   let current = nominal * (low + trial * rung)
   alter iref dc = $&current
-  tran 1p 500p 0 8p
+  tran 1p 450p 0 8p
   meas tran delay trig v(in) val=$&half rise=1 targ v(out) val=$&half rise=1
   echo "trial $&trial $&delay"
   let miss = abs(delay / target - 1)
@@ -123,7 +123,7 @@ if abs(guess - best) > 1
   while trial <= guess + 1
     let current = nominal * (low + trial * rung)
     alter iref dc = $&current
-    tran 1p 500p 0 8p
+    tran 1p 450p 0 8p
     meas tran delay trig v(in) val=$&half rise=1 targ v(out) val=$&half rise=1
     echo "trial $&trial $&delay"
     let miss = abs(delay / target - 1)
@@ -158,7 +158,7 @@ while rounds < 4
   end
   let current = nominal * (low + trial * rung)
   alter iref dc = $&current
-  tran 1p 500p 0 8p
+  tran 1p 450p 0 8p
   meas tran delay trig v(in) val=$&half rise=1 targ v(out) val=$&half rise=1
   echo "trial $&trial $&delay"
   let miss = abs(delay / target - 1)

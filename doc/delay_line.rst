@@ -6,7 +6,7 @@ code. The rising edge of ``in`` turns on a switch above an NMOS starve device,
 which discharges the stage node ``y0`` at a current set by the code, and a
 restoring inverter turns that slow ramp into the rising edge of ``out``. The
 falling edge of ``in`` resets ``y0`` through a PMOS, so ``out`` falls within
-about 150 ps and the line is ready for the next strobe. The node between the
+100 to 180 ps and the line is ready for the next strobe. The node between the
 switch and the starve device is pulled to ground by the starve device between
 strobes, so every node is at a defined voltage when an edge arrives.
 
@@ -60,12 +60,12 @@ with the current scaled as the trim would scale it. A candidate is kept when
 its span is at least 44 ps and its largest step at most 4.5 ps at every corner,
 an edge 5 ns after another moves by at most 1 ps at mos_tt and mos_ss, the line
 draws at most 50 uA and code 8 takes at most 300 ps. Of those, the one whose
-code-8 delay moves least between 1.14 V and 1.26 V at mos_tt and mos_ss is
-chosen. The search took 100 s with seven runs at a time.
+code-8 delay moves least between 1.14 V and 1.26 V, at the worse of mos_tt and
+mos_ss, is chosen. The search took 117 s with ``--jobs 7``.
 
 The chosen line has one stage, a base of 64 fingers of 2/2 um, a starve device
 of three 1/2 um fingers on a diode of four, and a restoring inverter of
-4/2 um. ``tests/test_schematic_sizes.py`` holds the schematic and the bench to
+5/2.5 um. ``tests/test_schematic_sizes.py`` holds the schematic and the bench to
 the table, and ``tests/test_sizing.py`` holds the sizing model to the
 schematic.
 
@@ -81,7 +81,7 @@ block, each through one bridge into the shared Metal3 channel. No Metal3 track
 runs over the stage. The DAC, the mirrors and the code logic share the Metal3
 channel, which carries ``vbn``, the code bits and their inverses, ``pd`` and
 ``pdb``, the supplies, and the static bias nets ``ndac``, ``vp`` and ``vn``.
-The cell measures 176 um by 17 um.
+The cell measures 176 um by 18 um.
 
 .. list-table:: Extracted wiring capacitance of the stage nets
    :header-rows: 1
@@ -94,13 +94,13 @@ The cell measures 176 um by 17 um.
      - 5.42
    * - y0
      - local block
-     - 3.53
+     - 3.56
    * - s0
      - local block
-     - 1.38
+     - 1.48
    * - out
      - local block, bridged as a port
-     - 3.44
+     - 3.66
 
 The figures are the sums of the capacitors on each net in the netlist that
 ``signoff extract signoff/uwb_tx.toml delay_line`` writes.
@@ -118,13 +118,14 @@ current, and tries that step with both neighbours. Where the nearest step is
 more than one step from the prediction, it refits with a fixed part and tries
 again, and it widens the window until the nearest step has both neighbours
 tried. The target is the extracted line's code-8 delay at mos_tt and the
-nominal current, 306.23 ps. The measure ``python -m cunning.analysis.delay``
+nominal current, 296.28 ps. The measure ``python -m cunning.analysis.delay``
 checks the deck's choice against the trials in the log and gives no code
 figure where the nearest step is more than 3 % from the target.
 
 With the trim applied, the bench runs the 16 codes, each from its own
 operating point, and then four strobes at code 8: one from rest and one 5, 10
-and 20 ns after the one before. A run takes 3.4 to 3.7 s of one core at mos_ss.
+and 20 ns after the one before. A run takes 3.6 to 3.7 s of one core at mos_ss (five reruns of the deck
+that ``signoff sim`` left).
 
 .. list-table:: Bench figures
    :header-rows: 1
@@ -152,7 +153,7 @@ Performance
 -----------
 
 These figures are from ``signoff run signoff/uwb_tx.toml`` on the extracted
-netlist. The crossings and the supply columns come from
+netlist. The crossings and the supply and temperature tables come from
 ``signoff sim signoff/uwb_tx.toml delay --samples 0`` with ``--at``.
 
 .. list-table::
@@ -165,58 +166,63 @@ netlist. The crossings and the supply columns come from
      - mos_ss, -20 C, 1.14 V
      - mos_ff, -20 C, 1.26 V
    * - trim step (error)
-     - 9 (+0.72 %)
-     - 11 (+0.27 %)
-     - 7 (-0.04 %)
-     - 26 (+0.64 %)
-     - 7 (-0.98 %)
+     - 9 (+0.70 %)
+     - 11 (+0.94 %)
+     - 7 (-0.17 %)
+     - 26 (-0.33 %)
+     - 7 (-0.96 %)
    * - code 8 before the trim, ps
-     - 306.2
-     - 318.7
-     - 288.6
-     - 413.5
-     - 285.7
+     - 296.3
+     - 309.8
+     - 279.3
+     - 391.5
+     - 276.9
    * - span, ps
-     - 52.5
-     - 49.5
-     - 54.1
-     - 45.0
-     - 54.6
+     - 49.0
+     - 45.3
+     - 50.9
+     - 40.2
+     - 51.5
    * - largest step, ps
-     - 4.26
-     - 4.04
-     - 4.38
-     - 3.65
-     - 4.40
+     - 3.96
+     - 3.71
+     - 4.11
+     - 3.29
+     - 4.18
    * - least step, ps
-     - 2.89
-     - 2.71
-     - 2.98
-     - 2.47
-     - 2.98
+     - 2.66
+     - 2.45
+     - 2.79
+     - 2.19
+     - 2.83
    * - history, ps
-     - 0.54
-     - 1.09
-     - 0.25
-     - 0.03
-     - 0.22
+     - 0.27
+     - 0.66
+     - 0.10
+     - 0.00
+     - 0.08
    * - reset, ps
-     - 122
-     - 147
-     - 92
-     - 170
-     - 87
+     - 129
+     - 163
+     - 98
+     - 181
+     - 91
    * - standing current, uA
-     - 30.3
-     - 29.1
-     - 31.9
-     -
-     -
+     - 37.3
+     - 35.5
+     - 39.4
+     - 33.0
+     - 40.9
 
-Over 40 mismatch samples at each corner the least step is 1.75 ps (mos_ff,
-sample 19), the least span 48.1 ps (mos_ss) and the largest step 5.51 ps
-(mos_ff). The code-8 delay at the nominal current has a sigma of 6.60 ps at
-mos_tt (2.2 %), 6.00 ps at mos_ss and 7.00 ps at mos_ff.
+The standing current is near its hand figure: 71 unit fingers at 0.160 uA
+give 11.4 uA in the PMOS diode and 22.7 uA in its copy, 34.1 uA in all.
+At the slow and cold crossing the span is 40.2 ps, just above the 40 ps of the
+row, which holds it at the three corners only.
+
+Over 40 mismatch samples at each corner the least step is 1.08 ps (mos_ff,
+sample 24), the least span 43.3 ps (mos_ss) and the largest step 5.46 ps
+(mos_ff). The code-8 delay at the nominal current has a sigma of 4.44 ps at
+mos_tt (1.5 %), 4.15 ps at mos_ss and 4.68 ps at mos_ff.
 
 With the reference current held, the extracted line's code-8 delay changes
 with the supply as follows. It rises at the low supply at every corner, so the
@@ -229,28 +235,26 @@ reference that feeds it must be sized together with it to keep the drift row.
      - 1.14 V
      - 1.26 V
    * - mos_tt
-     - +2.68 %
-     - -1.81 %
+     - +2.47 %
+     - -1.65 %
    * - mos_ss
-     - +3.70 %
-     - -2.63 %
+     - +3.67 %
+     - -2.53 %
    * - mos_ff
-     - +1.71 %
-     - -1.03 %
+     - +1.51 %
+     - -0.88 %
 
-The schematic changes less (+1.38 % and -0.67 % at mos_tt), because its
+The schematic changes less (+1.18 % and -0.53 % at mos_tt), because its
 unstarved part carries no wiring. The DAC's drain follows the supply through
 the PMOS diode, and the 2 um fingers that give the DAC its matching make its
 current follow the supply more than 0.5 um fingers did.
 
-With the reference current held, the code-8 delay falls with temperature by
-about 18 % from -20 C to 85 C, so the reference must fall with temperature to
-hold the delay. The history figure grows with temperature and exceeds the
-2 ps row at mos_ff and 85 C, a condition inside the specification's range that
-the locked corners do not hold. At that condition the trim also sits on its
-lowest step.
+With the reference current held, the code-8 delay also falls with temperature,
+by about 16 % from -20 C to 85 C, so the reference must fall with temperature
+to hold the delay. The history figure grows with temperature but stays within
+the row.
 
-.. list-table:: Code-8 delay before the trim, ps, and the history figure
+.. list-table:: Code-8 delay before the trim, ps, and the history figure at 85 C
    :header-rows: 1
 
    * - Corner
@@ -259,17 +263,17 @@ lowest step.
      - 85 C
      - history at 85 C, ps
    * - mos_tt
-     - 331.0
-     - 306.2
-     - 272.1
-     - 1.60
+     - 317.6
+     - 296.3
+     - 267.1
+     - 0.99
    * - mos_ss
-     - 390.6
-     - 359.5
-     - 318.7
-     - 1.09
+     - 371.0
+     - 344.5
+     - 309.8
+     - 0.66
    * - mos_ff
-     - 288.6
-     - 268.4
-     - 235.4
-     - 2.24
+     - 279.3
+     - 261.8
+     - 234.2
+     - 1.28

@@ -53,9 +53,9 @@ First review
        sources off, so delay rises with code, and a base of 64 unit fingers
        keeps the top step small; the trim takes up the common spread.
      - ``delay_monotonic``, ``delay_monotonic_mc``, ``delay_span`` and
-       ``delay_step`` are met: least step 2.71 ps at the corners and 1.75 ps
-       over 120 mismatch samples, span at least 49.5 ps, largest step at most
-       4.38 ps.
+       ``delay_step`` are met: least step 2.45 ps at the corners and 1.08 ps
+       over 120 mismatch samples, span at least 45.3 ps, largest step at most
+       4.11 ps.
    * - R5
      - One code set cannot serve three corners, so the wake pulse is out of
        band at two of them.
@@ -94,7 +94,7 @@ First review
      - medium
      - A core-minute budget, ``minutes`` on every bench, long solver steps
        between edges, and a timed CI log.
-     - ``.ci/run`` prints each step's time. One ``delay`` run takes 3.4 to
+     - ``.ci/run`` prints each step's time. One ``delay`` run takes 3.6 to
        3.7 s of one core at mos_ss (five reruns of the deck that ``signoff
        sim`` left). Its step limits of 8 ps for the codes and 50 ps for the
        history moved every figure by at most 0.09 ps against limits of 2 and
@@ -132,7 +132,7 @@ Stand-in runs and the edge line
      - The line carries only the rising edge (R19), and the stage is wired in
        a block of its own: its PMOS and NMOS devices face each other across a
        Metal1 channel, and no Metal3 track runs over it. The worst stage net
-       fell from 5.42 fF (``x2``) to 3.53 fF (``y0``).
+       fell from 5.42 fF (``x2``) to 3.56 fF (``y0``).
      - ``delay_span`` and ``delay_step`` rows; ``signoff extract``. The
        train rows come with the top (``train_width``, ``train_width_crossing``
        pending).
@@ -141,9 +141,9 @@ Stand-in runs and the edge line
        reference flat in current did not save it.
      - high
      - The sizing picks the candidate whose code-8 delay moves least with the
-       supply. On the schematic that is +1.38 % at 1.14 V and -0.67 % at
-       1.26 V at mos_tt, but the extracted line moves +2.68 % and -1.81 %, and
-       +3.70 % and -2.63 % at mos_ss, because the DAC's drain follows the
+       supply. On the schematic that is +1.18 % at 1.14 V and -0.53 % at
+       1.26 V at mos_tt, but the extracted line moves +2.47 % and -1.65 %, and
+       +3.67 % and -2.53 % at mos_ss, because the DAC's drain follows the
        supply and the wiring slows the unstarved part. Still open: the
        reference must be sized with the line to hold the drift row.
      - ``delay_drift`` (pending, bench not built); ``sizes.toml`` comments.
@@ -152,13 +152,14 @@ Stand-in runs and the edge line
        the trim.
      - high
      - The edge line carries only the rising edge of the 2.5 ns strobe. With
-       the trim applied it spans 49.5 to 54.1 ps with a largest step of 4.04
-       to 4.38 ps at the three corners, and the trim comes within 0.72 %.
-       At mos_ss, -20 C and 1.14 V the line is 1.35 times slower than at
-       mos_tt before the trim; step 26 (scale 1.51) brings it within 0.64 %,
-       with a span of 45.0 ps and a largest step of 3.65 ps. At mos_ff,
-       -20 C and 1.26 V step 7 brings it within 0.98 %, with a span of
-       54.6 ps and a largest step of 4.40 ps.
+       the trim applied it spans 45.3 to 50.9 ps with a largest step of 3.71
+       to 4.11 ps at the three corners, and the trim comes within 0.94 %.
+       At mos_ss, -20 C and 1.14 V the line is 1.32 times slower than at
+       mos_tt before the trim; step 26 (scale 1.51) brings it within 0.33 %,
+       with a span of 40.2 ps and a largest step of 3.29 ps. At mos_ff,
+       -20 C and 1.26 V step 7 brings it within 0.96 %, with a span of
+       51.5 ps and a largest step of 4.18 ps. The span at the slow and cold
+       crossing has little room; the row holds it at the three corners only.
      - ``delay_span``, ``delay_step``; the two crossing runs outside CI.
    * - R20
      - A node that recharged only below threshold made an edge 5 to 20 ns
@@ -169,12 +170,9 @@ Stand-in runs and the edge line
        A first sizing still moved an edge 5 ns after another by 2.1 ps: the
        reset kicked ``vn`` down by 24 mV and it had not recovered. A diode of
        four fingers and a PMOS copy of twice the diode's size recover it in
-       time. The history figure is 0.25 to 1.09 ps at the corners, 0.03 ps at
-       mos_ss, -20 C, 1.14 V and 0.22 ps at mos_ff, -20 C, 1.26 V, and at most
-       1.20 ps over 120 mismatch samples. It grows with temperature: at 85 C
-       it is 1.60 ps at mos_tt and 2.24 ps at mos_ff, which is inside the
-       specification's range but outside the locked corners, where the row is
-       judged. Still open for the hot, fast part.
+       time. The history figure is 0.10 to 0.66 ps at the corners, 0.00 ps at
+       mos_ss, -20 C, 1.14 V and 0.08 ps at mos_ff, -20 C, 1.26 V, at most
+       0.77 ps over 120 mismatch samples, and at most 1.28 ps at 85 C (mos_ff).
      - ``delay_history``; ``tests/test_delay_measure.py`` checks the figure
        against separate runs from rest and 5 ns after an edge, and against an
        RC whose edges are worked from its exponentials.
@@ -193,11 +191,11 @@ Second review
    * - S1
      - The bias trim stops at a scale of 0.75, which may not reach a slow part
        at -20 C and 1.14 V, and no bench runs there.
-     - Held for the earlier plan. The edge line is 1.35 times slower at
+     - Held for the earlier plan. The edge line is 1.32 times slower at
        mos_ss, -20 C and 1.14 V than at mos_tt with the reference held
-       (413.5 against 306.2 ps at code 8), which needs a current scale of
+       (391.5 against 296.3 ps at code 8), which needs a current scale of
        1.51. The trim now reaches 1/0.6, and the ``delay`` bench at that
-       crossing finds step 26 within 0.64 %.
+       crossing finds step 26 within 0.33 %.
      - Fixed for the line: the ``delay`` bench's trim ladder, run at the
        crossing outside CI. Still open for the block: ``trim_reach`` with
        ``bias_ref``, and the tx and wake benches at the crossing
@@ -214,8 +212,8 @@ Second review
        bench retunes at its own corner.
      - Holds for the plan, and more strongly than first measured. With the
        reference current held, the edge line's code-8 delay falls by about
-       18 % from -20 C to 85 C at every corner (mos_tt 331.0 to 272.1 ps,
-       mos_ss 390.6 to 318.7 ps, mos_ff 288.6 to 235.4 ps; ``signoff sim ...
+       16 % from -20 C to 85 C at every corner (mos_tt 317.6 to 267.1 ps,
+       mos_ss 371.0 to 309.8 ps, mos_ff 279.3 to 234.2 ps; ``signoff sim ...
        --at temp=-20,27,85``). The reference must therefore fall with
        temperature by about as much, so that it is flat in delay, not in
        current. The datasheet must state the tuning conditions and the range

@@ -151,3 +151,27 @@ def test_every_candidate_is_distinct():
     sizes = [tuple(sorted(size.items())) for size in sizing.candidates()]
     assert len(sizes) == len(set(sizes))
     assert {size["stages"] for size in sizing.candidates()} == set(sizing.STAGE_COUNTS)
+
+
+def test_evaluate_takes_each_corners_supply_change_against_its_own_delay(tmp_path, monkeypatch):
+    # Stand-in simulations: mos_ss is slower and moves more with the supply than mos_tt
+    nominal = {"mos_tt": 200.0, "mos_ss": 260.0, "mos_ff": 180.0}
+    change = {"mos_tt": (0.01, -0.005), "mos_ss": (0.03, -0.02), "mos_ff": (0.0, 0.0)}
+
+    def delays(size, unit_ua, workdir, corner="mos_tt", vdd=sizing.VDD, codes=(sizing.MID_CODE,)):
+        base = nominal[corner]
+        if vdd == sizing.SUPPLIES[0]:
+            base *= 1 + change[corner][0]
+        elif vdd == sizing.SUPPLIES[1]:
+            base *= 1 + change[corner][1]
+        return {code: base + 3.0 * code for code in codes}, {code: 30.0 for code in codes}
+
+    monkeypatch.setattr(sizing, "delays", delays)
+    monkeypatch.setattr(sizing, "solve_current", lambda size, workdir: 0.2)
+    monkeypatch.setattr(sizing, "history", lambda size, unit_ua, workdir, corner="mos_tt": 0.1)
+    monkeypatch.setattr(sizing, "trimmed", lambda size, unit_ua, mid, corner, workdir: (48.0, 4.0))
+    found = sizing.evaluate(next(sizing.candidates()), tmp_path)
+    print(found)
+    mid = nominal["mos_ss"] + 3.0 * sizing.MID_CODE
+    assert found["low_pct"] == pytest.approx(change["mos_ss"][0] * nominal["mos_ss"] / mid * 100)
+    assert found["high_pct"] == pytest.approx(change["mos_ss"][1] * nominal["mos_ss"] / mid * 100)

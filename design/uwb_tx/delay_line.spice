@@ -44,7 +44,7 @@ XMNPD vn pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMSP0 y0 in vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMSW0 y0 in s0 vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMST0 s0 vn vss vss sg13_lv_nmos w=3u l=2u ng=3
-XMRP0 out y0 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
-XMRN0 out y0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMRP0 out y0 vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1
+XMRN0 out y0 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1
 
 .ends delay_line

@@ -236,7 +236,10 @@ def evaluate(size, workdir):
         found, standing = delays(size, unit_ua, workdir / "codes", codes=(0, 7, 8, 14, 15))
         supply = {}
         for corner in JUDGED:
-            mid, _ = delays(size, unit_ua, workdir / f"{corner}_mid", corner=corner)
+            if corner == "mos_tt":
+                mid = found
+            else:
+                mid, _ = delays(size, unit_ua, workdir / f"{corner}_mid", corner=corner)
             low, _ = delays(size, unit_ua, workdir / f"{corner}_low", corner=corner, vdd=SUPPLIES[0])
             high, _ = delays(size, unit_ua, workdir / f"{corner}_high", corner=corner, vdd=SUPPLIES[1])
             supply[corner] = sensitivity(mid[MID_CODE], low[MID_CODE], high[MID_CODE])
@@ -248,7 +251,7 @@ def evaluate(size, workdir):
         return None
     steps = [found[15] - found[14], found[8] - found[7], found[15] - found[0]]
     corners["mos_tt"] = (steps[2], steps[0])
-    low_pct, high_pct = sensitivity(found[MID_CODE], low[MID_CODE], high[MID_CODE])
+    low_pct, high_pct = max(supply.values(), key=lambda pair: max(abs(pair[0]), abs(pair[1])))
     return {
         "size": size, "unit_ua": unit_ua, "mid_ps": found[MID_CODE], "span_ps": steps[2],
         "top_step_ps": steps[0], "mid_step_ps": steps[1], "standing_ua": standing[MID_CODE],
