@@ -17,7 +17,7 @@ CONFIG := signoff/uwb_tx.toml
 LIBRARY := $(wildcard src/cunning/*.py)
 DESIGN := design/uwb_tx
 
-.PHONY: lock tx sizes drc lvs pex sim mc test clean
+.PHONY: lock tx primitives rings sizes drc lvs pex sim mc test clean
 
 # Virtual environment
 $(VENV): pyproject.toml
@@ -41,6 +41,23 @@ build/delay_line.gds build/delay_line.spice &: $(DESIGN)/delay_line_layout.py $(
 
 tx: build/delay_line.gds build/delay_line.spice
 
+# Example primitives, drawn by the command line
+PRIMITIVES := mirror_1x4 pair_w4_f8 idac_4b capbank_4
+CUNNING := PYTHONPATH=src $(PYTHON) -m cunning
+COMMAND_mirror_1x4 := mirror --ratio 1:4 --w 2 --l 0.5 --pattern ABBA --dummies --ring ptap
+COMMAND_pair_w4_f8 := pair --w 4 --l 0.3 --fingers 8 --centroid --ring ptap
+COMMAND_idac_4b := idac --bits 4 --unit-w 1 --unit-l 0.5
+COMMAND_capbank_4 := capbank --unit 20x20 --count 4
+
+$(PRIMITIVES:%=build/%.gds): build/%.gds: $(LIBRARY) src/cunning/generate.py | $(VENV)
+	$(CUNNING) $(COMMAND_$*) -o $@ --spice build/$*.spice
+
+primitives: $(PRIMITIVES:%=build/%.gds)
+
+# Guard-ring rule script on the transmitter's cells; extraction carries no substrate
+rings: tx $(VENV)
+	$(PYTHON) -m cunning.analysis.rings build/delay_line.gds $(DESIGN)/rings.toml
+
 # Device sizes
 sizes: $(VENV)
 	$(PYTHON) $(DESIGN)/sizing.py --out $(DESIGN)/sizes.toml.tmp
@@ -57,12 +74,14 @@ sim: tx
 mc: tx
 	signoff sim $(CONFIG) delay --samples $(N)
 
-# Tests and full sign-off
-# Both parts always run, so one report does not hide the other.
-test: tx $(VENV)
+# Tests and full sign-off of both configurations
+# Every part always runs, so one report does not hide another.
+test: tx primitives $(VENV)
 	status=0; \
 	$(PYTHON) -m pytest -q tests || status=$$?; \
+	$(MAKE) --no-print-directory rings || status=$$?; \
 	signoff run $(CONFIG) || status=$$?; \
+	signoff run signoff/primitives.toml || status=$$?; \
 	exit $$status
 
 clean:

@@ -83,12 +83,19 @@ First review
      - A finger under 0.3 um that is no multiple of 10 nm gets no contacts,
        the traceback lands in the GDS stream, and make keeps an empty file.
      - medium
-     - The library refuses off-grid sizes, fingers under the kit minimum and
-       such fingers before any PCell is called; the Makefile writes under a
-       temporary name and has ``.DELETE_ON_ERROR``.
-     - ``tests/test_library.py`` (``test_bad_sizes_are_refused``). The command
-       line, its exit codes and the contact check after generation come with the
-       primitive commands.
+     - The command line refuses, with one line and exit code 2 before any PCell
+       is called, a value off the 5 nm grid, a finger under the kit minimum, a
+       finger under 0.3 um that is no multiple of 10 nm, an unknown pattern or
+       ring, a ratio that the pattern cannot hold and a count or bit width out
+       of range. KLayout draws into a temporary folder with its printing on
+       standard error, every transistor is checked for a contact column on each
+       source and drain strip and every MIM for its vias, and the GDS is copied
+       out only after all of that; otherwise the command exits 1 and leaves no
+       file. The Makefile has ``.DELETE_ON_ERROR``.
+     - ``tests/test_cli.py``: one case for each bad input, each with ``-o``
+       and with the GDS on standard output, the values at each limit drawn, a
+       patched copy whose PCell call fails, and a patched copy without the size
+       check, whose 0.155 um finger the contact check stops.
    * - R9
      - On 2 cores the faults and benches leave no time for the rest of CI.
      - medium

@@ -13,6 +13,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parents[1] / "src"))
 
 from cunning import primitives, spice as writer  # noqa: E402
+from cunning.contacts import check_contacts  # noqa: E402
 from cunning.devices import Mos  # noqa: E402
 from cunning.layout import Cell, Group  # noqa: E402
 
@@ -97,6 +98,7 @@ def main():
     layout.technology_name = "sg13g2"
     built = cell(sizes)
     built.build(layout)
+    check_contacts(layout, built.top_cell)
     width, height = built.bbox()
     print(f"delay_line: {len(built.devices())} devices, {built.track_counts['local']} local and "
           f"{built.track_counts['main']} shared tracks, {width:.2f} x {height:.2f} um", file=sys.stderr)

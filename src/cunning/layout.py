@@ -36,6 +36,11 @@ BRIDGE_MARGIN = 800
 TRACK_LAYERS = {"local": ("Metal1", ("Metal1", "Metal2")), "main": ("Metal3", ("Metal2", "Metal3"))}
 
 
+# Group markers for the guard-ring rule script
+MARKER_LAYER = "TEXT"
+MARKER_PREFIX = "group:"
+
+
 class LayoutError(RuntimeError):
     pass
 
@@ -268,6 +273,7 @@ class Cell:
                 self.draw_device(dev, edge, group.side)
             self.draw_backside(group, edge)
             self.draw_ring(group, edge)
+            self.draw_marker(group, edge)
         for region in ("local", "main"):
             self.draw_channel(region)
         self.draw_labels()
@@ -413,6 +419,19 @@ class Cell:
             for x in (left + middle, right - middle):
                 self.ubox("Cont", edge, side, x - half, u - half, x + half, u + half)
             u += CONTACT_PITCH
+
+    def draw_marker(self, group, edge):
+        """Name the group on the kit's TEXT layer, over its first device's channel.
+
+        The guard-ring rule script finds the group by this text; DRC and LVS read no TEXT layer.
+        """
+        import pya
+
+        first = group.devices[0]
+        x = first.x0 + devices.POLY_START + first.l_nm // 2
+        y = self.y(edge, group.side, -(first.w_nm // 2))
+        index = self.layout.layer(*kit.layer(MARKER_LAYER))
+        self.top_cell.shapes(index).insert(pya.Text(MARKER_PREFIX + group.name, pya.Trans(x, y)))
 
     def track_y(self, region, net):
         return self.channel_bottom + TRACK_PITCH * (self.tracks[region][net] + 1)

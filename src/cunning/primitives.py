@@ -1,10 +1,12 @@
-"""Current mirror and current DAC generators"""
+"""Device lists of the mirror, the differential pair, the current DAC and the edge stages"""
 
 import re
 
 from .devices import DeviceError, Mos
 
 PATTERNS = {"ABBA", "AB", "ABAB", "BAAB"}
+PAIR_FINGERS = 32
+DAC_BITS = 6
 
 
 def parse_ratio(text):
@@ -58,10 +60,40 @@ def mirror(prefix, kind, ratio, w, l, pattern, dummies, nets):
     return devices
 
 
+def pair_order(fingers, centroid):
+    """Sides of the pair's fingers in a row: ABBA repeated for a common centroid, else ABAB."""
+    if not isinstance(fingers, int) or not 1 <= fingers <= PAIR_FINGERS:
+        raise DeviceError(f"finger count {fingers} out of range 1 to {PAIR_FINGERS}")
+    if centroid:
+        if fingers % 2:
+            raise DeviceError(f"a common centroid needs an even finger count per side, not {fingers}")
+        return "ABBA" * (fingers // 2)
+    return "AB" * fingers
+
+
+def pair(prefix, kind, w, l, fingers, centroid, dummies, nets):
+    """Pair devices in row order; each finger is one device of width w.
+
+    nets maps 'ga', 'gb', 'da', 'db', 'tail' and 'rail'. Side A has gate ga and drain da.
+    """
+    rail = nets["rail"]
+    devices = []
+    if dummies:
+        devices.append(Mos(f"{prefix}DL", kind, w, l, rail, rail, rail, rail))
+    counts = {"A": 0, "B": 0}
+    for side in pair_order(fingers, centroid):
+        counts[side] += 1
+        low = side.lower()
+        devices.append(Mos(f"{prefix}{side}{counts[side]}", kind, w, l, nets[f"d{low}"], nets[f"g{low}"], nets["tail"], rail))
+    if dummies:
+        devices.append(Mos(f"{prefix}DR", kind, w, l, rail, rail, rail, rail))
+    return devices
+
+
 def dac_order(bits):
     """Bit of each unit cell, spread so that every bit's units straddle the middle."""
-    if not 1 <= bits <= 6:
-        raise DeviceError(f"bits {bits} out of range 1 to 6")
+    if not isinstance(bits, int) or not 1 <= bits <= DAC_BITS:
+        raise DeviceError(f"bit width {bits} out of range 1 to {DAC_BITS}")
     order = []
     for index in range(1, 2 ** bits):
         low = (index & -index).bit_length() - 1
@@ -84,6 +116,25 @@ def idac(prefix, bits, unit_w, unit_l, switch_w, switch_l, nets):
         switch = Mos(f"{prefix}W{bit}_{counts[bit]}", "nmos", switch_w, switch_l, nets["out"], nets["gate"][bit], inner, ground)
         cells.append((source, switch))
     return cells
+
+
+def idac_row(prefix, bits, unit_w, unit_l, switch_w, switch_l, nets):
+    """One row of the DAC: a dummy, the unit cells with the reference diode at the middle, a dummy.
+
+    The diode is one unit source with its gate on its drain, nets['bias'], which takes the
+    reference current; each unit cell is a source beside its switch.
+    """
+    ground = nets["ground"]
+    cells = idac(prefix, bits, unit_w, unit_l, switch_w, switch_l, nets)
+    middle = len(cells) // 2
+    diode = Mos(f"{prefix}REF", "nmos", unit_w, unit_l, nets["bias"], nets["bias"], ground, ground)
+    row = [Mos(f"{prefix}XL", "nmos", unit_w, unit_l, ground, ground, ground, ground)]
+    for index, (source, switch) in enumerate(cells):
+        if index == middle:
+            row.append(diode)
+        row += [source, switch]
+    row.append(Mos(f"{prefix}XR", "nmos", unit_w, unit_l, ground, ground, ground, ground))
+    return row
 
 
 def edge_stages(prefix, count, sizes, nets, net_prefix=None):

@@ -11,22 +11,46 @@ make tx
 make test
 ```
 
-`make tx` runs the main job and builds the parts of the design that exist so far. `make test` creates the virtual environment `.venv` on first use, then runs the unit tests and the full sign-off.
+`make tx` runs the main job and builds the parts of the design that exist so far. `make test` creates the virtual environment `.venv` on first use, builds the delay line and the four example primitives, then runs the unit tests and both full sign-offs.
 
 ## Sign-off
 
 The project needs `signoff`, a tool that is installed on the machine and is not part of this repository (`signoff help` describes it). Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+
+## Primitives
+
+Each primitive is a command that draws its cell with KLayout and the kit's PCells (`klayout` must be on `PATH`; the command sets `KLAYOUT_PATH` to the kit's KLayout folder itself):
+
+```
+python -m cunning mirror --ratio 1:4 --w 2 --l 0.5 --pattern ABBA --dummies --ring ptap
+python -m cunning pair --w 4 --l 0.3 --fingers 8 --centroid --ring ptap
+python -m cunning idac --bits 4 --unit-w 1 --unit-l 0.5
+python -m cunning capbank --unit 20x20 --count 4
+```
+
+Lengths are in um. The GDS goes to `-o PATH`; without it, to standard output when that is redirected, and to `build/NAME.gds` otherwise. The SPICE subcircuit goes to `--spice PATH`, or beside the GDS, or to `build/NAME.spice` when the GDS goes to standard output. The cell's name follows from the arguments (`mirror_1x4`, `pair_w4_f8`, `idac_4b`, `capbank_4`) unless `--name` gives one. `--help` on each command lists its flags.
+
+- `mirror`: unit devices of width `--w` in the order of `--pattern` (A the diode-connected input units, B the output units; ABBA, BAAB, ABAB or AB), a dummy at each end with `--dummies`. `--ring ptap` draws an NMOS mirror on `vss`, `--ring ntap` a PMOS mirror on `vdd`. Ports: `in out vss` (or `vdd`).
+- `pair`: **`--w` is the width of one finger**, and each side of the pair has `--fingers` fingers, each a device of its own, so a side's total width is `w` times `fingers` (32 um for `--w 4 --fingers 8`). `--centroid` places the fingers ABBA, repeated, so both sides share one centroid; without it they alternate ABAB. Ports: `da db ga gb tail vss` (or `vdd`).
+- `idac`: bit k switches 2^k unit sources of `--unit-w` by `--unit-l` onto `out`, each behind a switch of its own (`--switch-w`, `--switch-l`, default 0.5 by 0.13 um) gated by `bk`, high for on. A diode-connected unit at the middle of the row takes the reference current on `bias`, and the units of every bit straddle it. Ports: `out bias b0 ... vss`. Bit widths 1 to 6.
+- `capbank`: `--count` units of `cap_cmim` (1 to 32), each `WxL` um, in a row with equal top-plate wires on TopMetal1 and one bottom plate on Metal5. Ports: `c0 ... bot`.
+
+A bad argument stops the command before anything is drawn, with one line on standard error and exit code 2: a value off the 5 nm grid, a finger under the kit's minimum width or length, a finger under 0.3 um that is not a multiple of 10 nm (the kit's PCell then draws no contacts), an unknown pattern or ring, a ratio that the pattern cannot hold, a count or bit width out of range, a MIM unit under the kit's least side or over its largest area. The cell is drawn into a temporary folder, KLayout's own printing goes to standard error, every transistor is checked for a contact column on each source and drain strip and every MIM for its vias, and the GDS and SPICE are copied out only when all of that succeeded; otherwise the command exits 1 and leaves no file.
+
+`make primitives` builds the four example cells into `build/`, and `signoff/primitives.toml` signs them off against the schematics in `design/primitives/`.
 
 ## Make targets
 
 | Target | Action |
 | --- | --- |
 | `tx` | Builds `build/delay_line.gds` and `build/delay_line.spice` with KLayout |
+| `primitives` | Builds the four example primitives, `build/mirror_1x4.gds`, `pair_w4_f8`, `idac_4b` and `capbank_4`, with the command line |
+| `rings` | Runs the guard-ring rule script, `python -m cunning.analysis.rings`, on `build/delay_line.gds` against `design/uwb_tx/rings.toml`; extraction carries no substrate, so LVS cannot see a missing ring |
 | `sizes` | Reruns the sizing script and rewrites `design/uwb_tx/sizes.toml` |
 | `drc`, `lvs`, `pex` | Runs one sign-off group on the transmitter |
 | `sim` | Simulates the delay bench at one corner (`CORNER`, default `mos_tt`) |
 | `mc` | Runs Monte Carlo on the delay bench (`N` samples, default 40) |
-| `test` | Runs the unit tests and the full sign-off, and fails when either fails |
+| `test` | Runs the unit tests, the guard-ring rule script and both full sign-offs, `signoff/uwb_tx.toml` and `signoff/primitives.toml`, and fails when any fails |
 | `lock` | Copies the locked specification files into the tree |
 | `clean` | Removes `build/` |
 
@@ -36,9 +60,10 @@ The project needs `signoff`, a tool that is installed on the machine and is not 
 
 | Path | Contents |
 | --- | --- |
-| `src/cunning/` | Library: kit layers and rules, devices, routing, rings, primitives, SPICE writer |
+| `src/cunning/` | Library: kit layers and rules, devices, routing, rings, primitives, SPICE writer, command line |
 | `src/cunning/analysis/` | Measurements |
 | `design/uwb_tx/` | Transmitter schematics, sizing and layout generators |
+| `design/primitives/` | Schematics of the four example primitives |
 | `benches/` | ngspice testbenches run by `signoff` |
 | `signoff/` | Sign-off configurations, the locked limits and `pending` |
 | `tests/` | Unit tests |
@@ -46,4 +71,4 @@ The project needs `signoff`, a tool that is installed on the machine and is not 
 
 ## Documents
 
-`doc/delay_line.rst` describes the delay line and its figures, and `doc/design_review.rst` keeps the table of the design review with the test or run that covers each case.
+`doc/delay_line.rst` describes the delay line and its figures, `doc/primitives.rst` the four example primitives, their benches and figures, and `doc/design_review.rst` keeps the table of the design review with the test or run that covers each case.
