@@ -30,16 +30,25 @@ $(VENV): pyproject.toml
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
-# Delay line layout and netlist
-build/delay_line.gds build/delay_line.spice &: $(DESIGN)/delay_line_layout.py $(DESIGN)/sizes.toml $(LIBRARY)
-	mkdir -p build
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout PYTHONPATH=src \
-	  klayout -zz -r $(DESIGN)/delay_line_layout.py \
-	  -rd gds=build/delay_line.gds.tmp -rd spice=build/delay_line.spice.tmp
-	mv build/delay_line.gds.tmp build/delay_line.gds
-	mv build/delay_line.spice.tmp build/delay_line.spice
+# Edge lines: the delay line and the fixed delays, each its own cell
+LINES := delay_line delay_fixed
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout PYTHONPATH=src klayout -zz -r
 
-tx: build/delay_line.gds build/delay_line.spice
+$(LINES:%=build/%.gds): build/%.gds: $(DESIGN)/delay_line_layout.py $(DESIGN)/sizes.toml $(LIBRARY)
+	mkdir -p build
+	$(KLAYOUT) $(DESIGN)/delay_line_layout.py -rd cell=$* \
+	  -rd gds=build/$*.gds.tmp -rd spice=build/$*.spice.tmp
+	mv build/$*.gds.tmp build/$*.gds
+	mv build/$*.spice.tmp build/$*.spice
+
+# Pulse generator: the delay line, width lines, DL5 and lobe gates, joined over their tops
+build/pulse_gen.gds: $(DESIGN)/pulse_gen_layout.py $(DESIGN)/delay_line_layout.py $(DESIGN)/sizes.toml $(LIBRARY)
+	mkdir -p build
+	$(KLAYOUT) $(DESIGN)/pulse_gen_layout.py -rd gds=build/pulse_gen.gds.tmp -rd spice=build/pulse_gen.spice.tmp
+	mv build/pulse_gen.gds.tmp build/pulse_gen.gds
+	mv build/pulse_gen.spice.tmp build/pulse_gen.spice
+
+tx: $(LINES:%=build/%.gds) build/pulse_gen.gds
 
 # Example primitives, drawn by the command line
 PRIMITIVES := mirror_1x4 pair_w4_f8 idac_4b capbank_4
@@ -55,8 +64,16 @@ $(PRIMITIVES:%=build/%.gds): build/%.gds: $(LIBRARY) src/cunning/generate.py | $
 primitives: $(PRIMITIVES:%=build/%.gds)
 
 # Guard-ring rule script on the transmitter's cells; extraction carries no substrate
+RING_CHECKS := delay_line:delay_line delay_fixed:delay_fixed pulse_gen:width_line pulse_gen:delay_lobe pulse_gen:lobe_gate \
+  pulse_gen:lobe_replica
 rings: tx $(VENV)
-	$(PYTHON) -m cunning.analysis.rings build/delay_line.gds $(DESIGN)/rings.toml
+	status=0; \
+	for check in $(RING_CHECKS); do \
+	  gds=build/$${check%%:*}.gds; cell=$${check#*:}; \
+	  echo "rings: $$cell in $$gds"; \
+	  $(PYTHON) -m cunning.analysis.rings $$gds $(DESIGN)/rings.toml --cell $$cell || status=1; \
+	done; \
+	exit $$status
 
 # Device sizes
 sizes: $(VENV)

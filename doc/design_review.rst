@@ -184,6 +184,103 @@ Stand-in runs and the edge line
        against separate runs from rest and 5 ns after an edge, and against an
        RC whose edges are worked from its exponentials.
 
+Pulse generator and fixed delays
+--------------------------------
+
+These cases come from building ``pulse_gen`` and ``delay_fixed`` out of the
+edge line. The figures are from ``signoff run signoff/uwb_tx.toml`` on the
+extracted cells (the lobe bench's corners and its 40 mismatch samples at
+mos_tt, and the fixed bench at the three corners), and the crossings from
+``signoff sim signoff/uwb_tx.toml lobe --samples 0`` (and ``fixed``) with
+``--corner mos_ss --at temp=-20 --at vdd=1.14`` and ``--corner mos_ff --at
+temp=-20 --at vdd=1.26``, all of 2026-12-23.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R21
+     - The OR gate ate part of the lobes and grew the width step.
+     - medium
+     - The lobe bench loads each copy with an OR gate input (an inverter
+       into a NAND3) and the OR output with a driver input, and the width is
+       taken at the OR gate's input.
+     - ``lobe_step``: 3.95 ps at mos_tt and 1.71 ps at mos_ff; the mos_ss
+       run fails with the lobes (P3).
+   * - R22
+     - A copy's guard and width spread with its lines' mismatch, and the
+       tuning sets the codes on the first copy alone.
+     - high
+     - DL5 takes DL4's edge instead of running beside it from ``in``, so
+       DL4's spread moves both lobes of a copy together and D is DL5's
+       starved part alone (a replica of DL5's stage sits in the PMOS lobe's
+       path). Each sample tunes its own first copy. Still open, and far
+       from the rows: over 40 samples the guard runs from -22.8 to 35.9 ps (30
+       under 15 ps) and the copies' width error from 10.1 to 47.1 ps. A study on the schematic (the width line's
+       and DL5's stages, the gate and the NMOS mirrors carry the spread, each
+       2 to 4.5 ps of the guard's sigma) found no resizing within the
+       standing-current budget that meets the rows: its best, at 238 uA a
+       copy, left a guard sigma against the first copy of 7.0 ps and a width
+       sigma of 3.9 ps. The stage itself must change: its node drops to about
+       0.5 V by charge sharing when the switch closes and then crosses the
+       restoring inverter's threshold on a slow tail, so a few millivolts of
+       threshold mismatch move the edge by picoseconds.
+     - ``lobe_guard`` and ``lobe_match`` (pending, with the figures)
+   * - R24
+     - Standing current of every line costs energy on every pulse.
+     - medium
+     - A copy of ``pulse_gen`` draws 201 uA and ``delay_fixed`` 41 uA at
+       mos_tt with the lines at code 8 (the ``standing`` bench), so three
+       copies, the fixed delays and DL1 to DL3 draw about 0.76 mA of the
+       1.5 mA budget.
+     - Hand figure here; the ``energy`` row comes with the top.
+   * - P1
+     - The extracted lobes came out twice the schematic's width and D, with
+       no code near the targets.
+     - high
+     - Long wires on stage outputs slowed every edge: DL4's output ran
+       277 fF across the row. The cells now sit in two rows that face one
+       channel, so DL4's edge crosses straight to DL5, and the width line
+       ends in an inverter that drives the wire back to its gate. The bases
+       of the width line and DL5 were then centred on the extracted cell.
+     - ``lobe`` bench at mos_tt: width 103.4 and 98.2 ps at code 6, D
+       106.0 to 147.8 ps over the codes, guard 21.5 ps.
+   * - P2
+     - The two lobes of one copy differ in width at the same ``pgc``, so no
+       code brings both within 2 ps of 100 ps.
+     - high
+     - Still open. The NMOS lobe is 5 to 7 ps narrower than the PMOS lobe on
+       the extracted cell (about 2 ps on the schematic), and the
+       difference follows the layout of the two rows.
+     - ``lobe_reach`` (pending, with the figure)
+   * - P3
+     - The width line and DL5 do not track the delay line over the
+       crossings once the trim has set the delay line.
+     - high
+     - Still open. After the trim the widths are 111.7 ps or more at mos_ff
+       and 15.7 ps off at its cold crossing, 11.9 ps short at the slow and
+       cold crossing, and at mos_ss the lobes vanish at low codes. Their
+       starved part is a smaller share of
+       their delay than the delay line's, so the trim, which sets the delay
+       line, leaves them off.
+     - The two crossing runs of the lobe bench, outside CI.
+   * - P4
+     - T and 2T after the trim must stay within what the DL2 and DL3 codes
+       can correct, about 24 ps either way of code 8.
+     - high
+     - The fixed stages run near the delay line's current with lighter
+       restoring inverters, which tracked within 3 ps on the schematic.
+       Still open on the extracted cell: T is 271, 277 and 263 ps and 2T 562,
+       587 and 538 ps at mos_tt, mos_ss and mos_ff, and 284 and 607 ps at
+       the slow and cold crossing. The second stage,
+       driven by the first stage's slow edge, adds more than the first.
+     - ``fixed`` bench; ``unbuilt:cell:delay_fixed`` stays pending.
+
 Second review
 -------------
 

@@ -487,14 +487,20 @@ def test_command_line_refuses_a_missing_kit(tmp_path):
     assert "kit file missing" in result.stderr
 
 
-# The delay line's table against its layout generator
-def test_delay_line_table_matches_the_generator():
-    spec = importlib.util.spec_from_file_location("delay_line_layout", ROOT / "design/uwb_tx/delay_line_layout.py")
-    generator = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(generator)
+# The table against the layout generators of every cell with rings
+def load(name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / f"design/uwb_tx/{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_ring_table_matches_the_generators():
+    lines, pulse = load("delay_line_layout"), load("pulse_gen_layout")
     sizes = tomllib.loads((ROOT / "design/uwb_tx/sizes.toml").read_text())
-    built = generator.cell(sizes)
-    drawn = [(built.name, group.name, group.ring, sum(dev.ng for dev in group.devices)) for group in built.groups()]
+    built = [lines.cell(sizes, kind) for kind in lines.CODED] + [pulse.gate_cell(sizes), pulse.replica_cell(sizes)]
+    drawn = [(cell.name, group.name, group.ring, sum(dev.ng for dev in group.devices))
+             for cell in built for group in cell.groups()]
     listed = [(group.cell, group.name, group.ring, group.gates)
               for group in rings.read_groups(ROOT / "design/uwb_tx/rings.toml")]
     for row in drawn:

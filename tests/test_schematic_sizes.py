@@ -102,3 +102,47 @@ def test_bench_reference_matches_the_table():
     assert float(device.group(1)) == pytest.approx(dac["unit_w"] * fingers)
     assert float(device.group(2)) == pytest.approx(dac["unit_l"])
     assert int(device.group(3)) == fingers
+
+
+# Cells of the pulse generator and the fixed delays against their layout generators
+def generator(name):
+    import importlib.util
+
+    spec = importlib.util.spec_from_file_location(name, ROOT / f"design/uwb_tx/{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def drawn_devices(cell):
+    from collections import Counter
+
+    if cell in ("lobe_gate", "lobe_replica"):
+        module = generator("pulse_gen_layout")
+        nmos, pmos = module.gate_devices(SIZES) if cell == "lobe_gate" else module.replica_devices(SIZES)
+        found = nmos + pmos
+    else:
+        parts = generator("delay_line_layout").devices(SIZES, cell)
+        found = [dev for key in ("bits", "switches", "base", "mirror_p", "mirror_n", "stage_n", "stage_p",
+                                 "inverters_n", "inverters_p") for dev in parts[key]]
+    return Counter((dev.model, dev.w, dev.l, dev.ng) for dev in found)
+
+
+@pytest.mark.parametrize("cell", ["width_line", "delay_lobe", "delay_fixed", "lobe_gate", "lobe_replica"])
+def test_schematic_matches_its_generator(cell):
+    from collections import Counter
+
+    drawn = devices((ROOT / f"design/uwb_tx/{cell}.spice").read_text())
+    schematic = Counter((dev["model"], dev["w"], dev["l"], dev["ng"]) for dev in drawn.values())
+    layout = drawn_devices(cell)
+    print(f"{cell}: {sum(schematic.values())} schematic devices, {sum(layout.values())} drawn")
+    print("schematic only:", schematic - layout, "drawn only:", layout - schematic)
+    assert schematic == layout
+
+
+def test_pulse_gen_instances_name_the_cells():
+    text = (ROOT / "design/uwb_tx/pulse_gen.spice").read_text()
+    cells = [line.split()[-1] for line in text.splitlines() if line.startswith("X")]
+    print("pulse_gen instances:", cells)
+    assert sorted(cells) == sorted(["delay_line", "lobe_replica", "lobe_gate", "width_line", "delay_lobe", "lobe_gate",
+                                    "width_line"])

@@ -47,6 +47,19 @@ SHORT_L = 0.13
 LOGIC = {"pmos_w": 0.6, "nmos_w": 0.3}
 REFERENCE_FINGERS = 16
 
+# Lines and logic of the pulse generator and the fixed delays; each overrides the delay line's
+# tables. The base counts were centred by hand on the extracted cells at mos_tt (width near 100 ps
+# and D near 125 ps at code 8, T near 250 ps); no sweep here solves them yet.
+PULSE_TABLES = {
+    "width_line": {"unit_fingers": 2, "base_fingers": 132, "switch_w": 2.0, "reset_pmos_w": 1.0,
+                   "restore_pmos_w": 2.0, "restore_nmos_w": 1.0, "output_pmos_w": [3.0], "output_nmos_w": [1.5]},
+    "delay_lobe": {"unit_fingers": 1, "base_fingers": 62, "switch_w": 2.0, "reset_pmos_w": 1.0,
+                   "restore_pmos_w": 2.0, "restore_nmos_w": 1.0},
+    "delay_fixed": {"base_fingers": 80, "count": 2, "restore_pmos_w": 4.0, "restore_nmos_w": 2.0},
+    "lobe_gate": {"buffer_pmos_w": [2.0, 6.0], "buffer_nmos_w": [1.0, 3.0], "nand_pmos_w": 2.0,
+                  "nand_nmos_w": 3.0, "output_pmos_w": 4.0, "output_nmos_w": 2.0},
+}
+
 # Candidates
 STAGE_COUNTS = (1, 2)
 BASE_FINGERS = (48, 56, 64)
@@ -314,6 +327,7 @@ def to_sizes(best):
                   "switch_w": STAGE_SWITCH["w"], "reset_pmos_w": RESET_PMOS_W,
                   "restore_pmos_w": size["restore_p"], "restore_nmos_w": size["restore_p"] / 2, "l": SHORT_L,
                   "logic_pmos_w": LOGIC["pmos_w"], "logic_nmos_w": LOGIC["nmos_w"]},
+        **PULSE_TABLES,
     }
 
 
@@ -333,7 +347,10 @@ def to_toml(sizes, best, report):
     for table, values in sizes.items():
         lines += ["", f"[{table}]"]
         for key, value in values.items():
-            lines.append(f"{key} = {value:g}" if isinstance(value, float) else f"{key} = {value}")
+            if isinstance(value, list):
+                lines.append(f"{key} = [{', '.join(f'{item:g}' for item in value)}]")
+            else:
+                lines.append(f"{key} = {value:g}" if isinstance(value, float) else f"{key} = {value}")
     return "\n".join(lines) + "\n"
 
 

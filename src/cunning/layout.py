@@ -32,6 +32,10 @@ TRACK_PITCH = 520
 # Bridges from the local channel to the shared one, in the gap between the two regions
 BRIDGE_MARGIN = 800
 
+# Shifts of the top row tried, in turn, when facing pins tie the channel in a cycle
+SHIFT_STEP = PITCH // 2
+SHIFT_TRIES = 12
+
 # Track layer and the via from the stub layer down or up to it, by region
 TRACK_LAYERS = {"local": ("Metal1", ("Metal1", "Metal2")), "main": ("Metal3", ("Metal2", "Metal3"))}
 
@@ -95,6 +99,7 @@ class Cell:
         self.track_counts = {"local": 0, "main": 0}
         self.pins = []
         self.bridges = {}
+        self.top_shift = 0
         self.check()
 
     @property
@@ -154,8 +159,8 @@ class Cell:
         if local_end:
             self.assign_bridges()
         main_start = self.main_start()
-        for row in (self.bottom, self.top):
-            self.place_row(row, main_start, "main", [dev for group in self.bottom for dev in group.devices])
+        for row, shift in ((self.bottom, 0), (self.top, self.top_shift)):
+            self.place_row(row, main_start + shift, "main", [dev for group in self.bottom for dev in group.devices])
 
     def local_nets(self):
         return {net for group in self.local_bottom + self.local_top for dev in group.devices
@@ -260,10 +265,20 @@ class Cell:
     def build(self, layout):
         self.layout = layout
         self.top_cell = layout.create_cell(self.name)
-        self.place()
-        self.collect_pins()
         self.channel_bottom = RING_FRONT + RING_WIDTH
-        self.route()
+
+        # Shift the top row until no two facing pins tie the channel in a cycle
+        for attempt in range(SHIFT_TRIES):
+            self.top_shift = attempt * SHIFT_STEP
+            self.bridges = {}
+            self.place()
+            self.collect_pins()
+            try:
+                self.route()
+                break
+            except LayoutError:
+                if attempt == SHIFT_TRIES - 1:
+                    raise
         self.edge_tops = {region: self.channel_bottom + TRACK_PITCH * (count + 1) + RING_FRONT + RING_WIDTH
                           for region, count in self.track_counts.items()}
         self.edge_top = self.edge_tops["main"]

@@ -142,9 +142,10 @@ def edge_stages(prefix, count, sizes, nets, net_prefix=None):
 
     Each stage holds its output low until the rising input edge discharges y through the switch
     and the starve device on nets['bias']; the falling input edge resets y through the PMOS.
-    nets maps 'in', 'out', 'bias', 'high' and 'low'. sizes maps 'starve_fingers', 'starve_finger_w',
-    'starve_l', 'switch_w', 'reset_w', 'restore_p', 'restore_n' and 'short_l'. Inner nets are named
-    y0, s0, x1 and so on after net_prefix, which defaults to the lower-case device prefix.
+    nets maps 'in', 'out', 'bias', 'high' and 'low', and may map 'taps' to {stage index: net} to name
+    the outputs of inner stages. sizes maps 'starve_fingers', 'starve_finger_w', 'starve_l',
+    'switch_w', 'reset_w', 'restore_p', 'restore_n' and 'short_l'. Inner nets are named y0, s0, x1
+    and so on after net_prefix, which defaults to the lower-case device prefix.
     """
     inner = prefix.lower() if net_prefix is None else net_prefix
     if count < 1:
@@ -155,7 +156,7 @@ def edge_stages(prefix, count, sizes, nets, net_prefix=None):
     node = nets["in"]
     for k in range(count):
         y, s = f"{inner}y{k}", f"{inner}s{k}"
-        out = nets["out"] if k == count - 1 else f"{inner}x{k + 1}"
+        out = nets["out"] if k == count - 1 else nets.get("taps", {}).get(k, f"{inner}x{k + 1}")
         nmos += [
             Mos(f"{prefix}ST{k}", "nmos", sizes["starve_finger_w"] * fingers, sizes["starve_l"], s, nets["bias"], low, low, ng=fingers),
             Mos(f"{prefix}SW{k}", "nmos", sizes["switch_w"], short, y, node, s, low),

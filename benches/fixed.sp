@@ -1,0 +1,188 @@
+** delay_fixed: edge delays T and 2T after the trim step
+* The reference delay_line sets the reference current by the delay bench's trim step, and
+* delay_fixed then runs on that vbn.
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+iref vdd vbn 2.5632u
+xref vbn vbn vss vss sg13_lv_nmos w=32u l=2u ng=16 mm_ok=0
+vpd pd 0 0
+
+* Strobes of unit swing scaled to the supply; the reference line has its own copy
+vin nin 0 pwl(0 0 20p 0 40p 1 2520p 1 2540p 0)
+ein in vss nin 0 {vdd}
+edata data vss nin 0 {vdd}
+
+* Reference line at code 8, loaded as in the delay bench
+vk0 k0 0 0
+vk1 k1 0 0
+vk2 k2 0 0
+vk3 k3 0 0
+ec0 c0 vss k0 0 {vdd}
+ec1 c1 vss k1 0 {vdd}
+ec2 c2 vss k2 0 {vdd}
+ec3 c3 vss k3 0 {vdd}
+xline in out c0 c1 c2 c3 pd vbn vdd vss delay_line
+cload out vss 3f
+
+* Fixed delays, each output loaded by wire and an inverter
+xdut data t1 t2 pd vbn vdd vss delay_fixed
+ct1 t1 vss 3f
+ct2 t2 vss 3f
+xl1p t1b t1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xl1n t1b t1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xl2p t2b t2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xl2n t2b t2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+
+.control
+set num_threads=1
+
+* Trim ladder of bt: 32 currents, linear, from 1/1.4 to 1/0.6 of nominal. The target is the
+* extracted line's code-8 delay at mos_tt and the nominal current (nominal_mid_ps of
+* signoff sim signoff/uwb_tx.toml delay --corner mos_tt --samples 0).
+let nominal = 2.5632e-6
+let low = 0.7142857
+let rung = 0.0307220
+let target = 296.28e-12
+let supply = @vdd[dc]
+let half = supply / 2
+echo "ladder $&low $&rung"
+echo "target $&target"
+
+* Keep every loop vector in the constant plot, where each tran can still see it
+let current = 0
+let delay = 0
+let guess = 0
+let best = -1
+let error = 1
+let trial = 0
+let miss = 0
+let below = 0
+let above = 0
+let rounds = 0
+let scale = 0
+let nominal_delay = 0
+let best_delay = 0
+let fixed = 0
+let slope = 0
+let code = 0
+
+* Measure code 8 at the nominal current; the window holds an untrimmed part 1.4 times slow
+alter vk3 dc = 1
+alter iref dc = $&nominal
+tran 1p 500p 0 8p
+meas tran delay trig v(in) val=$&half rise=1 targ v(out) val=$&half rise=1
+echo "nominal $&delay"
+let nominal_delay = delay
+
+* Predict the rung from delay as the inverse of current, and try it with both neighbours
+let guess = floor((delay / target - low) / rung + 0.5)
+if guess < 1
+  let guess = 1
+end
+if guess > 30
+  let guess = 30
+end
+let below = guess - 1
+let above = guess + 1
+let trial = below
+while trial <= above
+  let current = nominal * (low + trial * rung)
+  alter iref dc = $&current
+  tran 1p 450p 0 8p
+  meas tran delay trig v(in) val=$&half rise=1 targ v(out) val=$&half rise=1
+  echo "trial $&trial $&delay"
+  let miss = abs(delay / target - 1)
+  if miss < error
+    let error = miss
+    let best = trial
+    let best_delay = delay
+  end
+  let trial = trial + 1
+end
+
+* Where the nearest rung is off by more than one, fit delay = fixed + slope / scale through the
+* nominal run and that rung, and try the rung the fit gives with both neighbours
+let scale = low + best * rung
+let slope = (nominal_delay - best_delay) / (1 - 1 / scale)
+let fixed = nominal_delay - slope
+let guess = best
+if fixed < target
+  let guess = floor((slope / (target - fixed) - low) / rung + 0.5)
+end
+if guess < 1
+  let guess = 1
+end
+if guess > 30
+  let guess = 30
+end
+if abs(guess - best) > 1
+  let trial = guess - 1
+  while trial <= guess + 1
+    let current = nominal * (low + trial * rung)
+    alter iref dc = $&current
+    tran 1p 450p 0 8p
+    meas tran delay trig v(in) val=$&half rise=1 targ v(out) val=$&half rise=1
+    echo "trial $&trial $&delay"
+    let miss = abs(delay / target - 1)
+    if miss < error
+      let error = miss
+      let best = trial
+      let best_delay = delay
+    end
+    let trial = trial + 1
+  end
+  let below = guess - 1
+  let above = guess + 1
+end
+
+* Widen the window while the nearest rung lies on its edge
+while rounds < 4
+  let trial = -1
+  if best = below
+    if below > 0
+      let below = below - 1
+      let trial = below
+    end
+  end
+  if best = above
+    if above < 31
+      let above = above + 1
+      let trial = above
+    end
+  end
+  if trial < 0
+    break
+  end
+  let current = nominal * (low + trial * rung)
+  alter iref dc = $&current
+  tran 1p 450p 0 8p
+  meas tran delay trig v(in) val=$&half rise=1 targ v(out) val=$&half rise=1
+  echo "trial $&trial $&delay"
+  let miss = abs(delay / target - 1)
+  if miss < error
+    let error = miss
+    let best = trial
+    let best_delay = delay
+  end
+  let rounds = rounds + 1
+end
+echo "chosen $&best"
+let current = nominal * (low + best * rung)
+alter iref dc = $&current
+
+* Measure both edges on the chosen current
+tran 1p 900p 0 4p
+meas tran single trig v(data) val=$&half rise=1 targ v(t1) val=$&half rise=1
+meas tran double trig v(data) val=$&half rise=1 targ v(t2) val=$&half rise=1
+let t_ps = single * 1e12
+let t2_ps = double * 1e12
+let t_err_ps = t_ps - 250
+let t2_err_ps = t2_ps - 500
+echo "t_ps = $&t_ps"
+echo "t2_ps = $&t2_ps"
+echo "t_err_ps = $&t_err_ps"
+echo "t2_err_ps = $&t2_err_ps"
+.endc
+
+.end

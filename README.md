@@ -11,7 +11,7 @@ make tx
 make test
 ```
 
-`make tx` runs the main job and builds the parts of the design that exist so far. `make test` creates the virtual environment `.venv` on first use, builds the delay line and the four example primitives, then runs the unit tests and both full sign-offs.
+`make tx` runs the main job and builds the parts of the design that exist so far. `make test` creates the virtual environment `.venv` on first use, builds the transmitter's cells and the four example primitives, then runs the unit tests, the guard-ring rule script and both full sign-offs.
 
 ## Sign-off
 
@@ -43,9 +43,9 @@ A bad argument stops the command before anything is drawn, with one line on stan
 
 | Target | Action |
 | --- | --- |
-| `tx` | Builds `build/delay_line.gds` and `build/delay_line.spice` with KLayout |
+| `tx` | Builds `delay_line`, `delay_fixed` and `pulse_gen` (with its sub-cells `width_line`, `delay_lobe` and `lobe_gate`) into `build/` with KLayout, each GDS with its layout-side SPICE |
 | `primitives` | Builds the four example primitives, `build/mirror_1x4.gds`, `pair_w4_f8`, `idac_4b` and `capbank_4`, with the command line |
-| `rings` | Runs the guard-ring rule script, `python -m cunning.analysis.rings`, on `build/delay_line.gds` against `design/uwb_tx/rings.toml`; extraction carries no substrate, so LVS cannot see a missing ring |
+| `rings` | Runs the guard-ring rule script, `python -m cunning.analysis.rings`, on every built cell of the transmitter against `design/uwb_tx/rings.toml`; extraction carries no substrate, so LVS cannot see a missing ring |
 | `sizes` | Reruns the sizing script and rewrites `design/uwb_tx/sizes.toml` |
 | `drc`, `lvs`, `pex` | Runs one sign-off group on the transmitter |
 | `sim` | Simulates the delay bench at one corner (`CORNER`, default `mos_tt`) |
@@ -60,7 +60,7 @@ A bad argument stops the command before anything is drawn, with one line on stan
 
 | Path | Contents |
 | --- | --- |
-| `src/cunning/` | Library: kit layers and rules, devices, routing, rings, primitives, SPICE writer, command line |
+| `src/cunning/` | Library: kit layers and rules, devices, routing, rings, primitives, cell assembly, SPICE writer, command line |
 | `src/cunning/analysis/` | Measurements |
 | `design/uwb_tx/` | Transmitter schematics, sizing and layout generators |
 | `design/primitives/` | Schematics of the four example primitives |
@@ -71,4 +71,4 @@ A bad argument stops the command before anything is drawn, with one line on stan
 
 ## Documents
 
-`doc/delay_line.rst` describes the delay line and its figures, `doc/primitives.rst` the four example primitives, their benches and figures, and `doc/design_review.rst` keeps the table of the design review with the test or run that covers each case.
+`doc/delay_line.rst` describes the delay line and its figures, `doc/pulse_gen.rst` the pulse generator and the fixed delays, `doc/primitives.rst` the four example primitives, their benches and figures, and `doc/design_review.rst` keeps the table of the design review with the test or run that covers each case.
