@@ -48,8 +48,8 @@ LOGIC = {"pmos_w": 0.6, "nmos_w": 0.3}
 REFERENCE_FINGERS = 16
 
 # Lines and logic of the pulse generator and the fixed delays; each overrides the delay line's
-# tables. The base counts were centred by hand on the extracted cells at mos_tt (width near 100 ps
-# and D near 125 ps at code 8, T near 250 ps); no sweep here solves them yet.
+# tables. The base counts come from runs of the extracted cells at mos_tt that brought the width
+# near 100 ps and D near 125 ps at code 8 and T near 250 ps; no sweep here solves them yet.
 PULSE_TABLES = {
     "width_line": {"unit_fingers": 2, "base_fingers": 132, "switch_w": 2.0, "reset_pmos_w": 1.0,
                    "restore_pmos_w": 2.0, "restore_nmos_w": 1.0, "output_pmos_w": [3.0], "output_nmos_w": [1.5]},

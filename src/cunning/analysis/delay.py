@@ -35,8 +35,8 @@ class WaveError(ValueError):
     """Missing or garbled waveform file or log."""
 
 
-def read_blocks(path):
-    """Return the wrdata blocks of a file as dicts of arrays, time in seconds."""
+def read_blocks(path, vectors=VECTORS):
+    """Return the wrdata blocks of a file as dicts of arrays, time in seconds; each header holds vectors."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -71,7 +71,7 @@ def read_blocks(path):
         # Start a block at each header
         if fields[0].lower() == "time":
             close_block()
-            missing = [vector for vector in VECTORS if vector not in fields]
+            missing = [vector for vector in vectors if vector not in fields]
             if missing:
                 raise WaveError(f"{path} line {number}: header lacks {', '.join(missing)}")
             names = fields

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from cunning.analysis.delay import (
-    NUMBER, WaveError, check_trim, crossings, format_value, ladder_scale, read_log, read_text,
+    NUMBER, WaveError, check_trim, crossings, format_value, ladder_scale, read_blocks, read_log, read_text,
 )
 
 CODES = 16
@@ -31,57 +31,6 @@ PICK_TOLERANCE_PS = 0.01
 # A repeated visit runs the same codes from the same operating point, so it too may differ only by rounding
 REPEAT_TOLERANCE_PS = 0.01
 
-
-
-def read_blocks(path, vectors):
-    """Return the wrdata blocks of a file as dicts of arrays, time in seconds."""
-    path = Path(path)
-    text = read_text(path)
-    if not text.strip():
-        raise WaveError(f"{path}: empty file")
-
-    blocks = []
-    names = None
-    rows = []
-
-    def close_block():
-        if names is None:
-            return
-        if len(rows) < 2:
-            raise WaveError(f"{path}: block {len(blocks)} has {len(rows)} rows, at least 2 needed")
-        table = np.array([row for row, _ in rows])
-        backward = np.flatnonzero(np.diff(table[:, 0]) < 0)
-        if backward.size:
-            raise WaveError(f"{path} line {rows[backward[0] + 1][1]}: time goes backwards")
-        blocks.append({name: table[:, column] for column, name in enumerate(names)})
-
-    for number, line in enumerate(text.splitlines(), start=1):
-        fields = line.split()
-        if not fields:
-            continue
-
-        # Start a block at each header
-        if fields[0].lower() == "time":
-            close_block()
-            missing = [vector for vector in vectors if vector not in fields]
-            if missing:
-                raise WaveError(f"{path} line {number}: header lacks {', '.join(missing)}")
-            names = fields
-            rows = []
-            continue
-
-        # Parse one row
-        if names is None:
-            raise WaveError(f"{path} line {number}: data before the first header")
-        if len(fields) != len(names):
-            raise WaveError(f"{path} line {number}: {len(fields)} fields, {len(names)} expected")
-        for field in fields:
-            if not NUMBER.fullmatch(field):
-                raise WaveError(f"{path} line {number}: '{field}' is not a number")
-        rows.append(([float(field) for field in fields], number))
-
-    close_block()
-    return blocks
 
 
 def strobe_rise(time, strobe, threshold):
