@@ -41,7 +41,7 @@ $(LINES:%=build/%.gds): build/%.gds: $(DESIGN)/delay_line_layout.py $(DESIGN)/si
 	mv build/$*.gds.tmp build/$*.gds
 	mv build/$*.spice.tmp build/$*.spice
 
-# Pulse generator: the delay line, width lines, DL5 and lobe gates, joined over their tops
+# Pulse generator: the delay line, width lines, DL5, replica and lobe gates in two rows about a channel
 build/pulse_gen.gds: $(DESIGN)/pulse_gen_layout.py $(DESIGN)/delay_line_layout.py $(DESIGN)/sizes.toml $(LIBRARY)
 	mkdir -p build
 	$(KLAYOUT) $(DESIGN)/pulse_gen_layout.py -rd gds=build/pulse_gen.gds.tmp -rd spice=build/pulse_gen.spice.tmp

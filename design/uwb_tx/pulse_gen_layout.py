@@ -32,21 +32,38 @@ def lines_module():
     return module
 
 
+def unstarved_stage(prefix, sizes, kind, nets):
+    """The edge stage of a line kind with its starve device held on, as (NMOS, PMOS) devices.
+
+    nets maps 'in', 'out', 'y' (the stage node) and 's' (the node under the switch).
+    """
+    stage, mirror = sizes["stage"], sizes["mirror"]
+    own = {**stage, **{key: value for key, value in sizes[kind].items() if key in stage}}
+    short, fingers = stage["l"], stage["starve_fingers"]
+    source, out, node, under = nets["in"], nets["out"], nets["y"], nets["s"]
+    nmos = [
+        Mos(f"{prefix}ST", "nmos", mirror["nmos_finger_w"] * fingers, mirror["nmos_l"], under, "vdd", "vss", "vss", ng=fingers),
+        Mos(f"{prefix}SW", "nmos", own["switch_w"], short, node, source, under, "vss"),
+        Mos(f"{prefix}RN", "nmos", own["restore_nmos_w"], short, out, node, "vss", "vss"),
+    ]
+    pmos = [
+        Mos(f"{prefix}SP", "pmos", own["reset_pmos_w"], short, node, source, "vdd", "vdd"),
+        Mos(f"{prefix}RP", "pmos", own["restore_pmos_w"], short, out, node, "vdd", "vdd"),
+    ]
+    return nmos, pmos
+
+
 def gate_devices(sizes):
     """Buffer, replica stage, NAND3 and output inverter of one lobe; the width line brings wb inverted."""
-    gate, stage, mirror = sizes["lobe_gate"], sizes["stage"], sizes["mirror"]
-    width = {**stage, **{key: value for key, value in sizes["width_line"].items() if key in stage}}
-    short = stage["l"]
-    fingers = stage["starve_fingers"]
+    gate, short = sizes["lobe_gate"], sizes["stage"]["l"]
     (buffer_p0, buffer_p1), (buffer_n0, buffer_n1) = gate["buffer_pmos_w"], gate["buffer_nmos_w"]
 
-    # Buffered edge and the replica stage with its starve device held on
+    # Buffered edge and the replica of the width line's stage
+    replica_n, replica_p = unstarved_stage("MR", sizes, "width_line", {"in": "e", "out": "r", "y": "ry", "s": "rs"})
     nmos = [
         Mos("MBN0", "nmos", buffer_n0, short, "m", "a", "vss", "vss"),
         Mos("MBN1", "nmos", buffer_n1, short, "e", "m", "vss", "vss"),
-        Mos("MRST", "nmos", mirror["nmos_finger_w"] * fingers, mirror["nmos_l"], "rs", "vdd", "vss", "vss", ng=fingers),
-        Mos("MRSW", "nmos", width["switch_w"], short, "ry", "e", "rs", "vss"),
-        Mos("MRRN", "nmos", width["restore_nmos_w"], short, "r", "ry", "vss", "vss"),
+        *replica_n,
         Mos("MNA", "nmos", gate["nand_nmos_w"], short, "nd", "e", "n1", "vss"),
         Mos("MNB", "nmos", gate["nand_nmos_w"], short, "n1", "r", "n2", "vss"),
         Mos("MNC", "nmos", gate["nand_nmos_w"], short, "n2", "wb", "vss", "vss"),
@@ -55,8 +72,7 @@ def gate_devices(sizes):
     pmos = [
         Mos("MBP0", "pmos", buffer_p0, short, "m", "a", "vdd", "vdd"),
         Mos("MBP1", "pmos", buffer_p1, short, "e", "m", "vdd", "vdd"),
-        Mos("MRSP", "pmos", width["reset_pmos_w"], short, "ry", "e", "vdd", "vdd"),
-        Mos("MRRP", "pmos", width["restore_pmos_w"], short, "r", "ry", "vdd", "vdd"),
+        *replica_p,
         Mos("MPA", "pmos", gate["nand_pmos_w"], short, "nd", "e", "vdd", "vdd"),
         Mos("MPB", "pmos", gate["nand_pmos_w"], short, "nd", "r", "vdd", "vdd"),
         Mos("MPC", "pmos", gate["nand_pmos_w"], short, "nd", "wb", "vdd", "vdd"),
@@ -67,21 +83,7 @@ def gate_devices(sizes):
 
 def replica_devices(sizes):
     """DL5's stage with its starve device held on: the fixed part of DL5, ahead of the PMOS gate."""
-    stage, mirror = sizes["stage"], sizes["mirror"]
-    lobe = {**stage, **{key: value for key, value in sizes["delay_lobe"].items() if key in stage}}
-    short, fingers = stage["l"], stage["starve_fingers"]
-    nmos = [
-        Mos("MXST", "nmos", mirror["nmos_finger_w"] * fingers, mirror["nmos_l"], "s", "vdd", "vss", "vss", ng=fingers),
-        Mos("MXSW", "nmos", lobe["switch_w"], short, "y", "a", "s", "vss"),
-        Mos("MXRN", "nmos", lobe["restore_nmos_w"], short, "y2", "y", "vss", "vss"),
-    ]
-    pmos = [
-        Mos("MXSP", "pmos", lobe["reset_pmos_w"], short, "y", "a", "vdd", "vdd"),
-        Mos("MXRP", "pmos", lobe["restore_pmos_w"], short, "y2", "y", "vdd", "vdd"),
-    ]
-    for dev in nmos + pmos:
-        dev.d, dev.s = (("out" if net == "y2" else net) for net in (dev.d, dev.s))
-    return nmos, pmos
+    return unstarved_stage("MX", sizes, "delay_lobe", {"in": "a", "out": "out", "y": "y", "s": "s"})
 
 
 def replica_cell(sizes):

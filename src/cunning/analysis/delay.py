@@ -313,6 +313,24 @@ def read_text(path):
         raise WaveError(f"{path}: not a text file") from None
 
 
+def run_inputs(arguments):
+    """Return the supply in volts and the run folder, from the arguments or signoff's environment."""
+    vdd_text = arguments.vdd if arguments.vdd is not None else os.environ.get("SIGNOFF_VDD")
+    if vdd_text is None:
+        raise WaveError("no supply, give --vdd or set SIGNOFF_VDD")
+    try:
+        vdd = float(vdd_text)
+    except ValueError:
+        raise WaveError(f"supply '{vdd_text}' is not a number") from None
+    if not math.isfinite(vdd) or vdd <= 0:
+        raise WaveError(f"supply {vdd_text} must be a positive number of volts")
+    if arguments.folder is not None:
+        return vdd, Path(arguments.folder)
+    if os.environ.get("SIGNOFF_DIR"):
+        return vdd, Path(os.environ["SIGNOFF_DIR"])
+    raise WaveError("no run folder, give FOLDER or set SIGNOFF_DIR")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python -m cunning.analysis.delay",
@@ -324,21 +342,7 @@ def main(argv=None):
 
     try:
         # Resolve the supply and the folder
-        vdd_text = arguments.vdd if arguments.vdd is not None else os.environ.get("SIGNOFF_VDD")
-        if vdd_text is None:
-            raise WaveError("no supply, give --vdd or set SIGNOFF_VDD")
-        try:
-            vdd = float(vdd_text)
-        except ValueError:
-            raise WaveError(f"supply '{vdd_text}' is not a number") from None
-        if not math.isfinite(vdd) or vdd <= 0:
-            raise WaveError(f"supply {vdd_text} must be a positive number of volts")
-        if arguments.folder is not None:
-            folder = Path(arguments.folder)
-        elif os.environ.get("SIGNOFF_DIR"):
-            folder = Path(os.environ["SIGNOFF_DIR"])
-        else:
-            raise WaveError("no run folder, give FOLDER or set SIGNOFF_DIR")
+        vdd, folder = run_inputs(arguments)
 
         # Read the run
         target, nominal, trials, chosen = read_log(read_text(folder / LOG_FILE))

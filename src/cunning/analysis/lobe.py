@@ -1,15 +1,13 @@
 """Pulse-generator lobe measures"""
 
 import argparse
-import math
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from cunning.analysis.delay import (
     NUMBER, WaveError, check_trim, crossings, format_value, ladder_scale, read_blocks, read_log, read_text,
+    run_inputs,
 )
 
 CODES = 16
@@ -266,21 +264,7 @@ def main(argv=None):
 
     try:
         # Resolve the supply and the folder
-        vdd_text = arguments.vdd if arguments.vdd is not None else os.environ.get("SIGNOFF_VDD")
-        if vdd_text is None:
-            raise WaveError("no supply, give --vdd or set SIGNOFF_VDD")
-        try:
-            vdd = float(vdd_text)
-        except ValueError:
-            raise WaveError(f"supply '{vdd_text}' is not a number") from None
-        if not math.isfinite(vdd) or vdd <= 0:
-            raise WaveError(f"supply {vdd_text} must be a positive number of volts")
-        if arguments.folder is not None:
-            folder = Path(arguments.folder)
-        elif os.environ.get("SIGNOFF_DIR"):
-            folder = Path(os.environ["SIGNOFF_DIR"])
-        else:
-            raise WaveError("no run folder, give FOLDER or set SIGNOFF_DIR")
+        vdd, folder = run_inputs(arguments)
 
         # Read the run
         log = read_text(folder / LOG_FILE)
