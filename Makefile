@@ -17,7 +17,7 @@ CONFIG := signoff/uwb_tx.toml
 LIBRARY := $(wildcard src/cunning/*.py)
 DESIGN := design/uwb_tx
 
-.PHONY: lock tx primitives rings sizes drc lvs pex sim mc test clean
+.PHONY: lock tx primitives rings sizes shaping drc lvs pex sim mc test clean
 
 # Virtual environment
 $(VENV): pyproject.toml
@@ -79,6 +79,11 @@ rings: tx $(VENV)
 sizes: $(VENV)
 	$(PYTHON) $(DESIGN)/sizing.py --out $(DESIGN)/sizes.toml.tmp
 	mv $(DESIGN)/sizes.toml.tmp $(DESIGN)/sizes.toml
+
+# Pulse-shaping study on the extracted paths; writes doc/pulse_shaping_runs.rst and its plot
+shaping: tx $(VENV)
+	.venv/bin/pip install -q -e '.[study]'
+	PYTHONPATH=src $(PYTHON) $(DESIGN)/shaping.py
 
 # Physical checks
 drc lvs pex: tx

@@ -51,11 +51,14 @@ xpg1 data lp1 ln1 vss vss vss vdd c5_0 c5_1 c5_2 c5_3 pgc0 pgc1 pgc2 pgc3 pd vbn
 xpg2 data lp2 ln2 vss vss vss vdd c5_0 c5_1 c5_2 c5_3 pgc0 pgc1 pgc2 pgc3 pd vbn vdd vss pulse_gen
 xpg3 data lp3 ln3 vss vss vss vdd c5_0 c5_1 c5_2 c5_3 pgc0 pgc1 pgc2 pgc3 pd vbn vdd vss pulse_gen
 
-* Lobes into the OR gates and the drivers
-xorp lp1 lp2 lp3 op vdd vss or3
-xorn ln1 ln2 ln3 on vdd vss or3
-xdrp op vdd vss driver_in
-xdrn on vdd vss driver_in
+* Lobes into the combiners and the drivers of uwb_tx
+.include $ROOT/design/uwb_tx/combiner.spice
+.include $ROOT/design/uwb_tx/driver_p.spice
+.include $ROOT/design/uwb_tx/driver_n.spice
+xorp lp1 lp2 lp3 op vdd vss combiner
+xorn ln1 ln2 ln3 on vdd vss combiner
+xdrp op gp vdd vss driver_p
+xdrn on gn vdd vss driver_n
 
 * Two identical devices on one bias, whose currents part only in a mismatch sample
 vmis gmis 0 0.6
@@ -63,27 +66,6 @@ vma vdd dma 0
 vmb vdd dmb 0
 xma dma gmis vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
 xmb dmb gmis vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
-
-.subckt or3 a b c y vdd vss
-xpa ab a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xna ab a vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xpb bb b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xnb bb b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xpc cb c vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xnc cb c vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xp1 y ab vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xp2 y bb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xp3 y cb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xn1 y ab m1 vss sg13_lv_nmos w=3u l=0.13u ng=1
-xn2 m1 bb m2 vss sg13_lv_nmos w=3u l=0.13u ng=1
-xn3 m2 cb vss vss sg13_lv_nmos w=3u l=0.13u ng=1
-.ends or3
-
-.subckt driver_in a vdd vss
-xp y a vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1
-xn y a vss vss sg13_lv_nmos w=4u l=0.13u ng=1
-cy y vss 20f
-.ends driver_in
 
 .control
 set num_threads=1

@@ -29,22 +29,32 @@ First review
      - high
      - The spectrum sets the amplitude. A pulse-shaping study compares a
        series-resonant current drive with a voltage drive resting at VDD/2.
-     - Not covered yet: the study and the ``psd_margin`` row come with the
-       output stage (``unbuilt:study:pulse_shaping``).
+     - The pulse-shaping study (``doc/pulse_shaping.rst``). It holds: with
+       ``x`` floating between the lobes the margin is 17 to 23 dB short at
+       the simulated swing, and with ``x`` held at VDD/2 by the divider and
+       a 1 pF shunt the shortfall drops to 1 to 7 dB. ``psd_margin`` waits for
+       the tx bench.
    * - R2
      - Read from the line spectrum, every band edge snaps to a 200 MHz line,
        and a true edge at 3.02 GHz passes as 3.20 GHz.
      - high
      - The band comes from the energy spectral density of one settled pulse,
        zero-padded to 1 MHz.
-     - Not covered yet: comes with the spectrum measurement.
+     - ``tests/test_spectrum.py``: a Gaussian burst with a true lower edge of
+       3.02 GHz is measured within 3 MHz and fails, one at 3.12 GHz passes,
+       and the lines-only reading of the 3.02 GHz case is shown to give
+       3.2 GHz.
    * - R3
      - Lobes of T/2 let the NMOS of one mono-cycle overlap the PMOS of the
        next.
      - high
      - w = 0.4 T, D = T/2, and ``overlap_ps`` is measured on the whole train;
        tuning rejects a code where it is not zero.
-     - Not covered yet: comes with the tx bench and tuning.
+     - ``overlap_ps`` is measured on the output devices' currents over the
+       whole burst (``cunning.analysis.spectrum``, tested on ideal pulses).
+       The study finds 0 ps at mos_tt and mos_ff and 5 to 8 ps at mos_ss,
+       where the lobes are wider than the guard. The tuning's rejection comes
+       with ``src/cunning/tune``.
    * - R4
      - One 4-bit line cannot span the long delays in small steps, the step
        grows as 1/I, and a long starved stage swallows a 100 ps pulse.
@@ -111,13 +121,17 @@ First review
        capacitance.
      - low
      - The testbench adds the pad capacitance beside L_bw.
-     - Not covered yet: comes with the tx bench.
+     - The study's testbench adds 50 fF at ``out``, and
+       ``doc/pulse_shaping.rst`` states it with L_bw. The tx bench will
+       carry the same.
    * - R11
      - Three ideal doublets through 2.2 nH span 3.02 to 4.89 GHz, wider than
        the window.
      - high
      - The study sizes the network for a loaded Q of about 2.5 or more.
-     - Not covered yet: comes with the pulse-shaping study.
+     - The study compares 8 nH (Q near 4) with 5 nH (Q near 2.5) at the
+       three corners; 8 nH gives 3 to 4 dB more margin everywhere. Band rows
+       not met yet (see P5 to P7).
 
 Stand-in runs and the edge line
 --------------------------------
@@ -280,6 +294,69 @@ temp=-20 --at vdd=1.26``, all of 2026-12-23.
        the slow and cold crossing. The second stage,
        driven by the first stage's slow edge, adds more than the first.
      - ``fixed`` bench; ``unbuilt:cell:delay_fixed`` stays pending.
+
+Pulse shaping and the output stage
+----------------------------------
+
+These cases come from the pulse-shaping study, ``make shaping`` of
+2026-12-23, on the extracted ``delay_line``, ``delay_fixed`` and
+``pulse_gen`` with the schematics of the combiners, drivers and output stage.
+Its figures are in ``doc/pulse_shaping_runs.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R14
+     - At a loaded Q of 2.5 a 3 % drift of a held trim takes the upper band
+       edge past 5.0 GHz.
+     - high
+     - The study holds the codes and scales every delay by 0.97 and 1.03.
+       At Q near 4 the upper edge moves by about 83 MHz for 3 % and keeps
+       262 and 460 MHz of spare at mos_tt and mos_ss, but only 111 MHz at
+       mos_ff. The lower edge fails at every corner, because T is long (P7).
+     - Pulse-shaping study; ``held_band_*`` rows wait for the held bench.
+   * - R26
+     - A band edge within 126 MHz of the window fails once the trim drifts.
+     - medium
+     - The study reports the spare to each edge over the three scales and
+       asks for 130 MHz. No candidate has it on the lower edge yet.
+     - Pulse-shaping study; tuning.
+   * - P5
+     - The first combiner (2/1 um input inverters, a 2 um NAND3 pull-up)
+       rose 100 ps and fell 60 ps after its input, so it cut 40 to 60 ps
+       from every lobe, and a 100 ps lobe reached the driver as a runt.
+     - high
+     - Input inverters of 4/2 um and a NAND3 of 6 um devices, and a driver
+       input of 4/2 um. A 120 ps input lobe leaves it as 117 to 122 ps at
+       mos_ss and mos_ff. The lobe bench now loads ``pulse_gen`` with these
+       combiners and drivers.
+     - ``lobe`` bench at mos_tt: reach 3.17 ps, step 4.02 ps.
+   * - P6
+     - With ``x`` floating between the lobes, L_bw rings with the 50 fF pad
+       capacitance near 7 GHz, so the 10 dB band runs to 7.5 GHz or more.
+       The divider alone (2.5 kohm) cannot hold ``x`` at that frequency.
+     - high
+     - A 1 pF ``cap_cmim`` from ``x`` to ground beside the divider, so ``x``
+       is a stiff node. The band at mos_tt drops from 2.7 to 7.7 GHz to
+       about 3.0 to 4.7 GHz.
+     - Pulse-shaping study.
+   * - P7
+     - T stays near 255 ps at mos_tt and over 300 ps at mos_ss even at the
+       least DL2 code, and the NMOS lobes after the combiner are 10 to 30 ps
+       narrower than the PMOS lobes, so the band's lower edge sits under
+       3.1 GHz and each doublet carries charge that lifts the lines under
+       1.61 GHz.
+     - high
+     - Still open. The fixed delays (P4) and the lobe widths (P2, P3) must be
+       fixed ahead of the output stage. The study moves DL1 to code 15 to
+       shorten T and steps the trim down at mos_ss to form lobes at all.
+     - ``unbuilt:cell:delay_fixed``, ``lobe_reach``, ``quint_band_*``.
 
 Second review
 -------------

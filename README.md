@@ -47,6 +47,7 @@ A bad argument stops the command before anything is drawn, with one line on stan
 | `primitives` | Builds the four example primitives, `build/mirror_1x4.gds`, `pair_w4_f8`, `idac_4b` and `capbank_4`, with the command line |
 | `rings` | Runs the guard-ring rule script, `python -m cunning.analysis.rings`, on every built cell of the transmitter against `design/uwb_tx/rings.toml`; extraction carries no substrate, so LVS cannot see a missing ring |
 | `sizes` | Reruns the sizing script and rewrites `design/uwb_tx/sizes.toml` |
+| `shaping` | Runs the pulse-shaping study on the extracted paths (about 30 minutes on 7 cores), installs matplotlib into `.venv` for its plot, and rewrites `doc/pulse_shaping_runs.rst` and `doc/pulse_shaping_psd.png`; CI does not run it |
 | `drc`, `lvs`, `pex` | Runs one sign-off group on the transmitter |
 | `sim` | Simulates the delay bench at one corner (`CORNER`, default `mos_tt`) |
 | `mc` | Runs Monte Carlo on the delay bench (`N` samples, default 40) |
@@ -61,7 +62,7 @@ A bad argument stops the command before anything is drawn, with one line on stan
 | Path | Contents |
 | --- | --- |
 | `src/cunning/` | Library: kit layers and rules, devices, routing, rings, primitives, cell assembly, SPICE writer, command line |
-| `src/cunning/analysis/` | Measurements |
+| `src/cunning/analysis/` | Measurements: delay, lobe, spectrum (PSD, mask, band, energy, overlap), primitives, guard rings |
 | `design/uwb_tx/` | Transmitter schematics, sizing and layout generators |
 | `design/primitives/` | Schematics of the four example primitives |
 | `benches/` | ngspice testbenches run by `signoff` |
@@ -71,4 +72,4 @@ A bad argument stops the command before anything is drawn, with one line on stan
 
 ## Documents
 
-`doc/delay_line.rst` describes the delay line and its figures, `doc/pulse_gen.rst` the pulse generator and the fixed delays, `doc/primitives.rst` the four example primitives, their benches and figures, and `doc/design_review.rst` keeps the table of the design review with the test or run that covers each case.
+`doc/delay_line.rst` describes the delay line and its figures, `doc/pulse_gen.rst` the pulse generator and the fixed delays, `doc/pulse_shaping.rst` the study of the drive mode and the output network, `doc/primitives.rst` the four example primitives, their benches and figures, and `doc/design_review.rst` keeps the table of the design review with the test or run that covers each case.
