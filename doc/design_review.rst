@@ -221,11 +221,11 @@ temp=-20 --at vdd=1.26``, all of 2026-12-23.
    * - R21
      - The OR gate ate part of the lobes and grew the width step.
      - medium
-     - The lobe bench loads each copy with an OR gate input (an inverter
-       into a NAND3) and the OR output with a driver input, and the width is
-       taken at the OR gate's input.
-     - ``lobe_step``: 3.95 ps at mos_tt and 1.71 ps at mos_ff; the mos_ss
-       run fails with the lobes (P3).
+     - The lobe bench loads each copy with the top's combiner (an inverter
+       into a NAND3) and the combiner with the top's drivers, and the width is
+       taken at the combiner's input (P5).
+     - ``lobe_step``: 4.02 ps at mos_tt and 1.99 ps at mos_ff in the CI run
+       of 2026-12-23; the mos_ss run fails with the lobes (P3).
    * - R22
      - A copy's guard and width spread with its lines' mismatch, and the
        tuning sets the codes on the first copy alone.
@@ -234,8 +234,9 @@ temp=-20 --at vdd=1.26``, all of 2026-12-23.
        DL4's spread moves both lobes of a copy together and D is DL5's
        starved part alone (a replica of DL5's stage sits in the PMOS lobe's
        path). Each sample tunes its own first copy. Still open, and far
-       from the rows: over 40 samples the guard runs from -22.8 to 35.9 ps (30
-       under 15 ps) and the copies' width error from 10.1 to 47.1 ps. A study on the schematic (the width line's
+       from the rows: over 40 samples the guard runs from -29.0 to 35.0 ps (27
+       under 15 ps) and the copies' width error from 10.3 to 51.9 ps (CI run
+       of 2026-12-23, with the top's combiners and drivers as load). A study on the schematic (the width line's
        and DL5's stages, the gate and the NMOS mirrors carry the spread, each
        2 to 4.5 ps of the guard's sigma) found no resizing within the
        standing-current budget that meets the rows: its best, at 238 uA a
