@@ -10,6 +10,7 @@ endif
 export PDK_ROOT
 CORNER ?= mos_tt
 N ?= 40
+JOBS ?= 4
 
 VENV := .venv/installed
 PYTHON := .venv/bin/python
@@ -17,7 +18,7 @@ CONFIG := signoff/uwb_tx.toml
 LIBRARY := $(wildcard src/cunning/*.py)
 DESIGN := design/uwb_tx
 
-.PHONY: lock tx primitives rings sizes shaping drc lvs pex sim mc test clean
+.PHONY: lock tx primitives rings sizes shaping lobe_study lobe_spread drc lvs pex sim mc test clean
 
 # Virtual environment
 $(VENV): pyproject.toml
@@ -41,7 +42,7 @@ $(LINES:%=build/%.gds): build/%.gds: $(DESIGN)/delay_line_layout.py $(DESIGN)/si
 	mv build/$*.gds.tmp build/$*.gds
 	mv build/$*.spice.tmp build/$*.spice
 
-# Pulse generator: the delay line, width lines, DL5, replica and lobe gates in two rows about a channel
+# Pulse generator: DL4 and the PMOS lobe's gate below, DL5's bias, DL5 and the NMOS lobe's gate above
 build/pulse_gen.gds: $(DESIGN)/pulse_gen_layout.py $(DESIGN)/delay_line_layout.py $(DESIGN)/sizes.toml $(LIBRARY)
 	mkdir -p build
 	$(KLAYOUT) $(DESIGN)/pulse_gen_layout.py -rd gds=build/pulse_gen.gds.tmp -rd spice=build/pulse_gen.spice.tmp
@@ -64,8 +65,8 @@ $(PRIMITIVES:%=build/%.gds): build/%.gds: $(LIBRARY) src/cunning/generate.py | $
 primitives: $(PRIMITIVES:%=build/%.gds)
 
 # Guard-ring rule script on the transmitter's cells; extraction carries no substrate
-RING_CHECKS := delay_line:delay_line delay_fixed:delay_fixed pulse_gen:width_line pulse_gen:delay_lobe pulse_gen:lobe_gate \
-  pulse_gen:lobe_replica
+RING_CHECKS := delay_line:delay_line delay_fixed:delay_fixed pulse_gen:lobe_gate pulse_gen:edge_buffer pulse_gen:delay_lobe \
+  pulse_gen:lobe_bias
 rings: tx $(VENV)
 	status=0; \
 	for check in $(RING_CHECKS); do \
@@ -84,6 +85,15 @@ sizes: $(VENV)
 shaping: tx $(VENV)
 	.venv/bin/pip install -q -e '.[study]'
 	PYTHONPATH=src $(PYTHON) $(DESIGN)/shaping.py
+
+# Stage study of the pulse generator on the schematic; writes doc/lobe_study_runs.rst
+lobe_study: $(VENV)
+	$(PYTHON) $(DESIGN)/lobe_study.py --jobs $(JOBS)
+
+# Spread of the lobes by device group, on sample 1 of the lobe_copies bench
+lobe_spread: tx $(VENV)
+	signoff sim $(CONFIG) lobe_copies --out build/lobe_spread -j $(JOBS)
+	$(PYTHON) $(DESIGN)/lobe_spread.py build/lobe_spread/spec/lobe_copies/mos_tt_sample_1 --seeds 12 --jobs $(JOBS)
 
 # Physical checks
 drc lvs pex: tx

@@ -12,7 +12,7 @@ vpd pd 0 0
 vdata data 0 0
 vhi hi 0 {vdd}
 xcore data hi hi hi vss vss vss hi vss vss vss hi vss vss vss hi vss vss vss hi vss vss vss hi
-+ vss vss vss hi pd vbn out vdd vss tx_core
++ vss vss vss hi vss pd vbn out vdd vss tx_core
 lbw out load 8n
 rload load 0 50
 

@@ -1,4 +1,4 @@
-** pulse_gen and delay_fixed: standing current with every line at code 8
+** pulse_gen and delay_fixed: standing current with every code at 8
 * Each cell has a supply of its own; the reference branch has a third.
 
 vref vddr 0 {vdd}
@@ -10,7 +10,7 @@ xref vbn vbn vss vss sg13_lv_nmos w=32u l=2u ng=16 mm_ok=0
 vpd pd 0 0
 vin in 0 0
 vhi hi 0 {vdd}
-xpg in lp ln vss vss vss hi vss vss vss hi vss vss vss hi pd vbn vddp vss pulse_gen
+xpg in lp ln vss vss vss hi vss vss vss hi vss vss vss hi vss pd vbn vddp vss pulse_gen
 xfx in t1 t2 pd vbn vddf vss delay_fixed
 
 .control

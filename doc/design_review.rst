@@ -202,12 +202,18 @@ Pulse generator and fixed delays
 --------------------------------
 
 These cases come from building ``pulse_gen`` and ``delay_fixed`` out of the
-edge line. The figures are from ``signoff run signoff/uwb_tx.toml`` on the
-extracted cells (the lobe bench's corners and its 40 mismatch samples at
-mos_tt, and the fixed bench at the three corners), and the crossings from
-``signoff sim signoff/uwb_tx.toml lobe --samples 0`` (and ``fixed``) with
+edge line and from rebuilding ``pulse_gen`` on ramps. Unless a row says
+otherwise, the figures of the rebuilt cell are from ``signoff sim
+signoff/uwb_tx.toml lobe --samples 0`` at the three corners, the same with
 ``--corner mos_ss --at temp=-20 --at vdd=1.14`` and ``--corner mos_ff --at
-temp=-20 --at vdd=1.26``, all of 2026-12-23.
+temp=-20 --at vdd=1.26`` for the crossings, ``signoff sim
+signoff/uwb_tx.toml lobe_copies`` for the 40 mismatch samples and ``signoff
+sim signoff/uwb_tx.toml standing --samples 0``, all of 2026-12-24 on the
+extracted cells. The stage study is ``.venv/bin/python
+design/uwb_tx/lobe_study.py --jobs 7`` of 2026-12-24 (``doc/lobe_study_runs.rst``),
+and the spread by device group is ``.venv/bin/python
+design/uwb_tx/lobe_spread.py`` with 12 seeds on a sample folder of that
+``lobe_copies`` run. ``doc/pulse_gen.rst`` has the tables.
 
 .. list-table::
    :header-rows: 1
@@ -223,78 +229,201 @@ temp=-20 --at vdd=1.26``, all of 2026-12-23.
      - medium
      - The lobe bench loads each copy with the top's combiner (an inverter
        into a NAND3) and the combiner with the top's drivers, and the width is
-       taken at the combiner's input (P5).
-     - ``lobe_step``: 4.02 ps at mos_tt and 1.99 ps at mos_ff in the CI run
-       of 2026-12-23; the mos_ss run fails with the lobes (P3).
+       taken at the combiner's input (P5). The bench also prints the widths at
+       the output devices' gates and their difference (P8).
+     - ``lobe_step``: 2.70, 4.11 and 1.74 ps at mos_tt, mos_ss and mos_ff,
+       1.63 ps at the fast and cold crossing; ``lobe_step`` stays pending
+       for mos_ss (P3).
    * - R22
      - A copy's guard and width spread with its lines' mismatch, and the
        tuning sets the codes on the first copy alone.
      - high
-     - DL5 takes DL4's edge instead of running beside it from ``in``, so
-       DL4's spread moves both lobes of a copy together and D is DL5's
-       starved part alone (a replica of DL5's stage sits in the PMOS lobe's
-       path). Each sample tunes its own first copy. Still open, and far
-       from the rows: over 40 samples the guard runs from -29.0 to 35.0 ps (27
-       under 15 ps) and the copies' width error from 10.3 to 51.9 ps (CI run
-       of 2026-12-23, with the top's combiners and drivers as load). A study on the schematic (the width line's
-       and DL5's stages, the gate and the NMOS mirrors carry the spread, each
-       2 to 4.5 ps of the guard's sigma) found no resizing within the
-       standing-current budget that meets the rows: its best, at 238 uA a
-       copy, left a guard sigma against the first copy of 7.0 ps and a width
-       sigma of 3.9 ps. The stage itself must change: its node drops to about
-       0.5 V by charge sharing when the switch closes and then crosses the
-       restoring inverter's threshold on a slow tail, so a few millivolts of
-       threshold mismatch move the edge by picoseconds.
-     - ``lobe_guard`` and ``lobe_match`` (pending, with the figures)
+     - DL5 takes the buffered edge of DL4, so DL4's spread moves both lobes
+       of a copy together. The starved stages gave way to ramps (R28): over
+       40 samples the copies' width error now runs from 0.94 to 7.51 ps
+       (at most 10) and the guard from 14.87 to 23.99 ps, one sample under
+       15 ps. D carries the guard's spread: by device group, 1.5 ps of D's
+       sigma comes from DL5 (1.3 ps of it its sense inverter), 1.4 to 1.8 ps
+       from ``lobe_bias``, nearly all of it its source diode of 4 fingers, and 1.3 to 1.4 ps from
+       each lobe gate's edge path. Not tried yet: a larger source diode and
+       sense inverter, each paid in standing current or ramp speed.
+     - ``lobe_match`` (met); ``lobe_guard`` (pending, with the figure)
    * - R24
      - Standing current of every line costs energy on every pulse.
      - medium
-     - A copy of ``pulse_gen`` draws 201 uA and ``delay_fixed`` 41 uA at
-       mos_tt with the lines at code 8 (the ``standing`` bench), so three
-       copies, the fixed delays and DL1 to DL3 draw about 0.76 mA of the
-       1.5 mA budget.
+     - A copy of ``pulse_gen`` draws 402, 399 and 406 uA and
+       ``delay_fixed`` 41, 39 and 43 uA at mos_tt, mos_ss and mos_ff with the
+       lines at code 8. About 350 uA of a copy is DL5's ramp source and
+       ``lobe_bias``, which ``pd`` cuts between bursts, so three copies, the
+       fixed delays and DL1 to DL3 draw about 1.36 mA of the 1.5 mA budget (DL1 to DL3 about 116 uA, as in
+       the earlier estimate of 0.76 mA for the first cells)
+       while a burst runs.
      - Hand figure here; the ``energy`` row comes with the top.
+   * - R28
+     - Over 40 samples the first ``pulse_gen`` gave a guard of -29 to 35 ps
+       and copies' width errors of 10 to 52 ps, and its lobes vanished at
+       mos_ss: the starved stage node fell to about 0.5 V by charge sharing,
+       and the restoring inverter crossed on the slow tail after it.
+     - high
+     - Every delay inside the cell is now a ramp from a saturated source
+       read by one restoring inverter. The width is an unstarved inverter
+       discharging switched MOS capacitors (W2 in the study), whose unused
+       capacitors are held at the supply; its 5-bit code covers the corners.
+       D is a clamped, cascoded ramp on a current DAC (D2). In the study W2
+       had a width sigma of 1.56 ps against 2.00 ps for the lean starved
+       stage (W1), whose 16 codes span 14 to 16 ps and missed 100 ps by
+       12.9 ps at mos_ss. On the extracted cell the worst pair of copies is
+       7.51 ps and the lobes form at every corner.
+     - ``lobe_reach`` (met at the corners), ``lobe_step``, ``lobe_guard``,
+       ``lobe_match``
+   * - R29
+     - With T near 255 ps the band's lower edge sat 5 MHz inside the window.
+     - medium
+     - The lobe bench picks the width nearest 0.4 T = 98 ps and D nearest
+       T/2 = 122.5 ps at T = 245 ps, and ``lobe_copies`` fires the copies
+       245 ps apart. The tuning that centres the band is not built.
+     - ``lobe_guard``; tuning and ``quint_band_*`` (pending)
+   * - R32
+     - A 5-bit width code that switches currents steps as 1/I and cannot
+       cover plus or minus 25 % in 4 ps steps.
+     - high
+     - ``pgc`` switches capacitors on a ramp of fixed current, so its steps
+       are even: 2.70 ps at mos_tt over 32 codes, and every code is swept.
+       ``pgc`` is 5 bits in the port table and the README.
+     - ``lobe_reach``, ``lobe_step``
+   * - R33
+     - With w and D held at 100 and 125 ps and T at 240 ps, the gap between
+       copies shrinks to 15 ps, and no row judged it.
+     - high
+     - ``lobe.guard_ps`` (now ``lobe_copies.guard_ps``) is the least of the
+       gap inside each copy and the gap from each copy's NMOS lobe to the
+       next copy's PMOS lobe at T = 245 ps, with each copy's own widths and
+       D. Over 40 samples the gap inside runs from 14.87 ps and the gap
+       between from 16.48 ps.
+     - ``lobe_guard`` (pending); ``tests/test_lobe_measure.py`` holds the
+       gap between copies just past 15 ps on both sides.
+   * - R34
+     - The lobe bench took 72 core-minutes of CI, about 95 s a mismatch
+       sample.
+     - high
+     - The corner sweep (``lobe``) and the matching (``lobe_copies``: one
+       1.45 ns transient of three copies at fixed codes a sample, each lobe
+       into one combiner input inverter) are separate benches, with
+       ``minutes`` 3 and 1 for a run. In ``signoff sim signoff/uwb_tx.toml
+       lobe lobe_copies -j 2`` of 2026-12-24 they took 2.85 and 8.4
+       core-minutes by the time spans of their run folders (about 57 s a
+       corner; 10.4 to 19.4 s a sample, of which about 4 s sets up the 1386
+       mismatch devices of three extracted copies and 0.8 s finds the
+       operating point), 11.2 together: still about 1 over the 10 that the
+       plan leaves the lobe benches. Tried and not taken: a 10 ps step limit
+       (moves the edges by 0.4 ps), the KLU solver (twice as slow), a 1.4 ns
+       window (35 ps left after the last lobe), and long steps with trtol 1
+       and reltol 1e-4 for the history run (13.5 s to 9 s a corner, 0.2
+       core-minutes in all).
+     - CI wall time in the closing note of issue 18.
    * - P1
-     - The extracted lobes came out twice the schematic's width and D, with
-       no code near the targets.
+     - The extracted lobes came out twice the schematic's width and D.
      - high
-     - Long wires on stage outputs slowed every edge: DL4's output ran
-       277 fF across the row. The cells now sit in two rows that face one
-       channel, so DL4's edge crosses straight to DL5, and the width line
-       ends in an inverter that drives the wire back to its gate. The bases
-       of the width line and DL5 were then centred on the extracted cell.
-     - ``lobe`` bench at mos_tt: width 103.4 and 98.2 ps at code 6, D
-       106.0 to 147.8 ps over the codes, guard 21.5 ps.
+     - Fixed in the first layout by two facing rows. The rebuilt cell keeps
+       them: D's ramp node still carries most of its capacitance in wiring,
+       so the schematic's D is about 30 ps short of the extracted one
+       (P12).
+     - ``lobe`` bench.
    * - P2
-     - The two lobes of one copy differ in width at the same ``pgc``, so no
-       code brings both within 2 ps of 100 ps.
+     - The two lobes of one copy differed by 5 to 7 ps at the same ``pgc``.
      - high
-     - Still open. The NMOS lobe is 5 to 7 ps narrower than the PMOS lobe on
-       the extracted cell (about 2 ps on the schematic), and the
-       difference follows the layout of the two rows.
-     - ``lobe_reach`` (pending, with the figure)
+     - Fixed by the rebuilt gates: the PMOS and NMOS lobes of a copy differ
+       by less than 1 ps at every corner (for example 97.59 and 97.31 ps at
+       code 10, mos_tt).
+     - ``lobe_reach`` (met: 0.23, 0.57 and 0.48 ps at the corners).
    * - P3
-     - The width line and DL5 do not track the delay line over the
-       crossings once the trim has set the delay line.
+     - The lobes did not track the delay line over the corners once the trim
+       had set it.
      - high
-     - Still open. After the trim the widths are 111.7 ps or more at mos_ff
-       and 15.7 ps off at its cold crossing, 11.9 ps short at the slow and
-       cold crossing, and at mos_ss the lobes vanish at low codes. Their
-       starved part is a smaller share of
-       their delay than the delay line's, so the trim, which sets the delay
-       line, leaves them off.
-     - The two crossing runs of the lobe bench, outside CI.
+     - The width is unstarved and does not follow the trim; its 5-bit code
+       covers the spread instead: the code nearest 100 ps is 11, 0 and 25 at
+       mos_tt, mos_ss and mos_ff, 17 and 28 at the crossings, with the
+       widths within 0.23 to 1.94 ps of 100 ps. The price is the step at
+       mos_ss, 4.11 ps beside code 0 against 4 ps, because the steps grow
+       with the ramp inverter's delay (about 1.7 ps at mos_ff). Two sizes of
+       unit capacitor were run: 1.4 um (4.11 ps) and 1.3 um (4.05 ps, the
+       fast and cold crossing then needing the last code, 31). The range
+       leaves no room for a smaller step at mos_ss.
+     - ``lobe_step`` (pending, 4.11 ps at mos_ss); the crossing runs outside
+       CI.
    * - P4
      - T and 2T after the trim must stay within what the DL2 and DL3 codes
        can correct, about 24 ps either way of code 8.
      - high
-     - The fixed stages run near the delay line's current with lighter
-       restoring inverters, which tracked within 3 ps on the schematic.
-       Still open on the extracted cell: T is 271, 277 and 263 ps and 2T 562,
-       587 and 538 ps at mos_tt, mos_ss and mos_ff, and 284 and 607 ps at
-       the slow and cold crossing. The second stage,
-       driven by the first stage's slow edge, adds more than the first.
+     - Not changed here. T is 271, 277 and 263 ps and 2T 562, 587 and
+       538 ps at mos_tt, mos_ss and mos_ff (fixed bench of 2026-12-23).
      - ``fixed`` bench; ``unbuilt:cell:delay_fixed`` stays pending.
+   * - P8
+     - At mos_ss the drivers' PMOS lobe came out 48 ps and the NMOS lobe
+       61 ps from lobes of 100 ps at the combiner's input (balance 12.9 ps),
+       because each stage after the OR delays a lobe's leading edge more than
+       its trailing edge.
+     - high
+     - The NAND3's stacked NMOS are 4.5 um instead of 6 um, which delays the
+       trailing edge at the OR. The balance is 1.27, 1.94 and 1.09 ps at
+       mos_tt, mos_ss and mos_ff and 0.92 ps at the fast and cold crossing,
+       with lobes of 91.6 to 110.1 ps at the gates.
+     - ``lobe_balance_ps`` in the lobe bench (printed, no row).
+   * - P9
+     - W2's lobe grows 31.8 ps from -20 C to 85 C at a held code on the
+       schematic (W1: -3.9 ps), because its unstarved ramp inverter does not
+       follow the bias.
+     - high
+     - Not fixed. Codes tuned at one temperature and held would move the
+       lobe by about 30 %. A starved ramp current for the width, on the
+       trimmed bias, is the next candidate.
+     - ``held_band_*`` and ``held_psd_margin`` (pending, bench not built).
+   * - P10
+     - At mos_ss, -20 C, 1.14 V the top's combiner and drivers lose the
+       lobe: it reaches 1.03 V of 1.14 V at the combiner's input, the NAND3's
+       output stops at 0.79 V, and neither gate moves.
+     - high
+     - Not fixed. Other input-inverter, NAND3 and driver sizes and PMOS
+       ratios of 3 and 4 were run on the extracted lobes in a sweep outside
+       the project's benches, not committed, and none formed a lobe at the
+       gates there. The top's OR and drivers need a faster structure.
+     - ``unbuilt:cell:uwb_tx`` and ``unbuilt:study:crossings``.
+   * - P11
+     - With a 1.5/0.5 um clamp diode in ``lobe_bias``, ``vc`` sat 0.09 V
+       under the supply at mos_ss, -20 C, 1.14 V, the PMOS copy left
+       saturation, and D came out 182 ps at ``c5`` = 0 (140 ps at mos_ss),
+       against 122.5 ps.
+     - high
+     - The clamp diode is 6/0.5 um. D at the picked code is now 122.2,
+       123.4 and 123.5 ps at the corners, 121.6 ps at the slow and cold
+       crossing and 123.2 ps at the fast and cold one. The lower ``vc`` lets
+       the ramp node fall to about 0.1 V, so the DAC leaves saturation after
+       the edge, and the history figure grew from 1.5 to 2.7 ps to 2.3 to
+       3.6 ps (3.12 ps at mos_tt). On the schematic, D at code 0 at the
+       slow and cold crossing came out 5 % over D at code 4 at mos_tt with
+       the 6/0.5 um diode, 14 and 22 % over with 4/0.5 and 3/0.5 um, and
+       80 to 93 % over with diodes of 0.13 um length, which kept the
+       history near 1 ps; a wider clamp device and
+       a decoupling capacitor on ``vn`` gained under 0.6 ps (schematic
+       runs outside the project's benches).
+     - ``history_ps`` in the lobe bench (printed, no row).
+   * - P12
+     - On the schematic D2 does not reach 122.5 ps at mos_tt at any code
+       (76 to 99 ps), so the study cannot size D.
+     - medium
+     - Held: the extracted cell reaches it (code 10 at mos_tt). An explicit
+       ramp capacitor would make the schematic predict D.
+     - ``doc/lobe_study_runs.rst``; ``lobe`` bench.
+   * - P13
+     - A fresh draw of the delay bench (seed 9187) gave a largest step of
+       5.23 ps in one mos_ff sample, against the 5 ps that ``delay_step``
+       holds at the corners.
+     - medium
+     - Listed miss. ``delay_step`` is judged at the corners, and CI draws
+       with its fixed seed. The rebuilt ``pulse_gen`` does not change it:
+       ``delay_line`` is the same cell, and DL4 is the only line inside
+       ``pulse_gen``.
+     - Not rerun here.
 
 Pulse shaping and the output stage
 ----------------------------------
@@ -354,8 +483,8 @@ Its figures are in ``doc/pulse_shaping_runs.rst``.
        3.1 GHz and each doublet carries charge that lifts the lines under
        1.61 GHz.
      - high
-     - Still open. The fixed delays (P4) and the lobe widths (P2, P3) must be
-       fixed ahead of the output stage. The study moves DL1 to code 15 to
+     - Still open. The fixed delays (P4) must be fixed ahead of the output
+       stage, and the lobes at the gates (P8, P10) with the top. The study moves DL1 to code 15 to
        shorten T and steps the trim down at mos_ss to form lobes at all.
      - ``unbuilt:cell:delay_fixed``, ``lobe_reach``, ``quint_band_*``.
 

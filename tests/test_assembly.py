@@ -96,6 +96,16 @@ def test_columns_stay_on_the_grid():
     assert all(x % 5 == 0 for x in columns.values())
 
 
+def test_column_of_the_same_net_in_the_other_row_keeps_the_pad_pitch():
+    blocked = [(2000, "code")]
+    same = assembly.choose_columns({"c": (2000, 6000)}, 0, blocked=blocked, nets={"c": "code"})
+    other = assembly.choose_columns({"c": (2000, 6000)}, 0, blocked=blocked, nets={"c": "else"})
+    print("same net", same, "other net", other, "pitches", COLUMN_PITCH, assembly.PAD_PITCH)
+    assert assembly.PAD_PITCH > COLUMN_PITCH
+    assert same["c"] - 2000 >= assembly.PAD_PITCH
+    assert other["c"] - 2000 == COLUMN_PITCH
+
+
 def test_span_too_short_for_a_via_is_refused():
     with pytest.raises(LayoutError, match="port tiny has no free Metal4 column"):
         assembly.choose_columns({"tiny": (0, 2 * VIA_HALF - 10)}, 0, "pair")

@@ -498,7 +498,8 @@ def load(name):
 def test_ring_table_matches_the_generators():
     lines, pulse = load("delay_line_layout"), load("pulse_gen_layout")
     sizes = tomllib.loads((ROOT / "design/uwb_tx/sizes.toml").read_text())
-    built = [lines.cell(sizes, kind) for kind in lines.CODED] + [pulse.gate_cell(sizes), pulse.replica_cell(sizes)]
+    built = [lines.cell(sizes, kind) for kind in lines.CODED] + [pulse.gate_cell(sizes), pulse.buffer_cell(sizes),
+                                                               pulse.lobe_cell(sizes), pulse.bias_cell(sizes)]
     drawn = [(cell.name, group.name, group.ring, sum(dev.ng for dev in group.devices))
              for cell in built for group in cell.groups()]
     listed = [(group.cell, group.name, group.ring, group.gates)

@@ -117,10 +117,11 @@ def generator(name):
 def drawn_devices(cell):
     from collections import Counter
 
-    if cell in ("lobe_gate", "lobe_replica"):
+    if cell in ("lobe_gate", "delay_lobe", "edge_buffer", "lobe_bias"):
         module = generator("pulse_gen_layout")
-        nmos, pmos = module.gate_devices(SIZES) if cell == "lobe_gate" else module.replica_devices(SIZES)
-        found = nmos + pmos
+        makers = {"lobe_gate": module.gate_devices, "delay_lobe": module.lobe_devices,
+                  "edge_buffer": module.buffer_devices, "lobe_bias": module.bias_devices}
+        found = [dev for part in makers[cell](SIZES) for dev in part]
     else:
         parts = generator("delay_line_layout").devices(SIZES, cell)
         found = [dev for key in ("bits", "switches", "base", "mirror_p", "mirror_n", "stage_n", "stage_p",
@@ -128,7 +129,7 @@ def drawn_devices(cell):
     return Counter((dev.model, dev.w, dev.l, dev.ng) for dev in found)
 
 
-@pytest.mark.parametrize("cell", ["width_line", "delay_lobe", "delay_fixed", "lobe_gate", "lobe_replica"])
+@pytest.mark.parametrize("cell", ["delay_fixed", "lobe_gate", "delay_lobe", "edge_buffer", "lobe_bias"])
 def test_schematic_matches_its_generator(cell):
     from collections import Counter
 
@@ -144,5 +145,4 @@ def test_pulse_gen_instances_name_the_cells():
     text = (ROOT / "design/uwb_tx/pulse_gen.spice").read_text()
     cells = [line.split()[-1] for line in text.splitlines() if line.startswith("X")]
     print("pulse_gen instances:", cells)
-    assert sorted(cells) == sorted(["delay_line", "lobe_replica", "lobe_gate", "width_line", "delay_lobe", "lobe_gate",
-                                    "width_line"])
+    assert sorted(cells) == sorted(["delay_line", "edge_buffer", "lobe_gate", "lobe_bias", "delay_lobe", "lobe_gate"])

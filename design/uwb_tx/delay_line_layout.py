@@ -21,7 +21,7 @@ PORTS = ["in", "out", "c0", "c1", "c2", "c3", "pd", "vbn", "vdd", "vss"]
 FIXED_PORTS = ["in", "t1", "t2", "pd", "vbn", "vdd", "vss"]
 
 # Lines drawn by this generator; a kind's own table in sizes.toml overrides the delay line's sizes
-CODED = {"delay_line": True, "width_line": True, "delay_lobe": True, "delay_fixed": False}
+CODED = {"delay_line": True, "delay_fixed": False}
 DAC_KEYS = ("base_fingers",)
 STAGE_KEYS = ("count", "switch_w", "reset_pmos_w", "restore_pmos_w", "restore_nmos_w", "output_pmos_w", "output_nmos_w")
 

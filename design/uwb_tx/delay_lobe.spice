@@ -1,11 +1,20 @@
-** delay_lobe: line DL5 of the pulse generator, which places the NMOS lobe
-* A set code bit switches its unit sources off, so the delay of the rising edge rises with code.
-* The stage is lighter than the delay line's, and its base is smaller.
-* The falling edge of in resets the stage. Sizes follow design/uwb_tx/sizes.toml.
+** delay_lobe: line DL5 of the pulse generator, which places the NMOS lobe D after the PMOS lobe
+* A source DAC on vn under a cascode on vcas always draws from y. The reset PMOS holds y near the
+* supply while in is low, so the ramp starts with no charge step, and once y has fallen to the
+* clamp level the clamp on vc takes the current, so the source never leaves saturation. The sense
+* inverter's output is the edge of the NMOS lobe. A set code bit switches its unit sources off,
+* so D rises with the code. Sizes follow design/uwb_tx/sizes.toml.
 
-.subckt delay_lobe in out c0 c1 c2 c3 pd vbn vdd vss
+.subckt delay_lobe in out c0 c1 c2 c3 vn vc vcas vdd vss
 
-* code and power-down inverters
+* reset, cascode and clamp on the ramp node, and the sense inverter
+XMRS y in vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
+XMCS y vcas t vss sg13_lv_nmos w=8u l=0.13u ng=2
+XMCL vdd vc y vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMSN out y vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+XMSP out y vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+
+* code inverters
 XMCN0 cb0 c0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMCP0 cb0 c0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMCN1 cb1 c1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
@@ -14,38 +23,16 @@ XMCN2 cb2 c2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMCP2 cb2 c2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMCN3 cb3 c3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMCP3 cb3 c3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMPN pdb pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMPP pdb pd vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 
-* binary DAC on vbn, bit k of 2^k unit fingers behind a switch on its inverted bit
-XMU0 u0 vbn vss vss sg13_lv_nmos w=2u l=2u ng=1
-XMW0 ndac cb0 u0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMU1 u1 vbn vss vss sg13_lv_nmos w=4u l=2u ng=2
-XMW1 ndac cb1 u1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMU2 u2 vbn vss vss sg13_lv_nmos w=8u l=2u ng=4
-XMW2 ndac cb2 u2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMU3 u3 vbn vss vss sg13_lv_nmos w=16u l=2u ng=8
-XMW3 ndac cb3 u3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-
-* always-on base of 62 unit fingers, in two halves
-XMB0 ndac vbn vss vss sg13_lv_nmos w=62u l=2u ng=31
-XMB1 ndac vbn vss vss sg13_lv_nmos w=62u l=2u ng=31
-
-* power-down switch, and the pull-up that turns the PMOS mirror off
-XMOFF vp pdb ndac vss sg13_lv_nmos w=2u l=0.13u ng=1
-XMPU vp pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-
-* PMOS mirror of gain 2 into the NMOS diode, and the pull-down that turns the starve device off
-XMPD vp vp vdd vdd sg13_lv_pmos w=4u l=4u ng=2
-XMPC vn vp vdd vdd sg13_lv_pmos w=8u l=4u ng=4
-XMND vn vn vss vss sg13_lv_nmos w=4u l=2u ng=4
-XMNPD vn pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-
-* edge stage: reset PMOS, switch over the starve device, restoring inverter
-XMSP0 y0 in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMSW0 y0 in s0 vss sg13_lv_nmos w=2u l=0.13u ng=1
-XMST0 s0 vn vss vss sg13_lv_nmos w=3u l=2u ng=3
-XMRP0 out y0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XMRN0 out y0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* source DAC on vn: bit k of 2^k unit fingers behind a switch on its inverted bit, and the base
+XMDU0 u0 vn vss vss sg13_lv_nmos w=2u l=1u ng=1
+XMDW0 t cb0 u0 vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMDU1 u1 vn vss vss sg13_lv_nmos w=4u l=1u ng=2
+XMDW1 t cb1 u1 vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMDU2 u2 vn vss vss sg13_lv_nmos w=8u l=1u ng=4
+XMDW2 t cb2 u2 vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMDU3 u3 vn vss vss sg13_lv_nmos w=16u l=1u ng=8
+XMDW3 t cb3 u3 vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMDB t vn vss vss sg13_lv_nmos w=80u l=1u ng=40
 
 .ends delay_lobe

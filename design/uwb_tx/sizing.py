@@ -47,17 +47,22 @@ SHORT_L = 0.13
 LOGIC = {"pmos_w": 0.6, "nmos_w": 0.3}
 REFERENCE_FINGERS = 16
 
-# Lines and logic of the pulse generator and the fixed delays; each overrides the delay line's
-# tables. The base counts come from runs of the extracted cells at mos_tt that brought the width
-# near 100 ps and D near 125 ps at code 8 and T near 250 ps; no sweep here solves them yet.
+# Cells of the pulse generator and the fixed delays. The delay_fixed table comes from runs of the
+# extracted cell at mos_tt that brought T near 250 ps; the pulse generator's tables come from the
+# lobe study (design/uwb_tx/lobe_study.py, doc/pulse_gen.rst). No sweep here solves them.
 PULSE_TABLES = {
-    "width_line": {"unit_fingers": 2, "base_fingers": 132, "switch_w": 2.0, "reset_pmos_w": 1.0,
-                   "restore_pmos_w": 2.0, "restore_nmos_w": 1.0, "output_pmos_w": [3.0], "output_nmos_w": [1.5]},
-    "delay_lobe": {"unit_fingers": 1, "base_fingers": 62, "switch_w": 2.0, "reset_pmos_w": 1.0,
-                   "restore_pmos_w": 2.0, "restore_nmos_w": 1.0},
     "delay_fixed": {"base_fingers": 80, "count": 2, "restore_pmos_w": 4.0, "restore_nmos_w": 2.0},
-    "lobe_gate": {"buffer_pmos_w": [2.0, 6.0], "buffer_nmos_w": [1.0, 3.0], "nand_pmos_w": 2.0,
-                  "nand_nmos_w": 3.0, "output_pmos_w": 4.0, "output_nmos_w": 2.0},
+    "lobe_gate": {"finger_w": 2.5, "buffer_nmos_w": [2.5, 6.0], "buffer_pmos_w": [5.0, 12.0],
+                  "ramp_nmos_w": 6.5, "ramp_nmos_l": 0.5, "ramp_pmos_w": 1.0, "base_cap_w": 0.3,
+                  "unit_cap_w": 1.4, "cap_l": 0.3, "code_nmos_w": 0.5, "code_pmos_w": 0.3,
+                  "nand_nmos_w": 6.0, "nand_pmos_w": [2.0, 6.0], "output_nmos_w": 2.5, "output_pmos_w": 5.0},
+    "edge_buffer": {"finger_w": 2.5, "nmos_w": [1.5, 4.0], "pmos_w": [3.0, 8.0]},
+    "delay_lobe": {"finger_w": 2.5, "reset_pmos_w": 6.0, "cascode_w": 8.0, "cascode_fingers": 2, "clamp_w": 4.0,
+                   "clamp_l": 0.13, "sense_nmos_w": 1.2, "sense_pmos_w": 4.0, "switch_w": 1.0, "base_fingers": 40},
+    "lobe_bias": {"unit_fingers": 64, "pmos_diode_fingers": 8, "copy_fingers": 18, "cascode_copy_fingers": 2,
+                  "finger_w": 2.0, "finger_l": 1.0, "diode_fingers": 4, "clamp_diode_w": 6.0,
+                  "clamp_diode_l": 0.5, "cascode_diode_w": 0.3, "cascode_diode_l": 7.0, "decap_w": 4.0,
+                  "decap_l": 4.0},
 }
 
 # Candidates

@@ -8,11 +8,11 @@
 .include mid_bias.spice
 
 .subckt tx_core data e1 e2 e3 c1_0 c1_1 c1_2 c1_3 c2_0 c2_1 c2_2 c2_3 c3_0 c3_1 c3_2 c3_3
-+ c4_0 c4_1 c4_2 c4_3 c5_0 c5_1 c5_2 c5_3 pgc0 pgc1 pgc2 pgc3 pd vbn out vdd vss
++ c4_0 c4_1 c4_2 c4_3 c5_0 c5_1 c5_2 c5_3 pgc0 pgc1 pgc2 pgc3 pgc4 pd vbn out vdd vss
 
 * paths and combiners
 XPATHS data e1 e2 e3 c1_0 c1_1 c1_2 c1_3 c2_0 c2_1 c2_2 c2_3 c3_0 c3_1 c3_2 c3_3
-+ c4_0 c4_1 c4_2 c4_3 c5_0 c5_1 c5_2 c5_3 pgc0 pgc1 pgc2 pgc3 pd vbn op on vdd vss tx_paths
++ c4_0 c4_1 c4_2 c4_3 c5_0 c5_1 c5_2 c5_3 pgc0 pgc1 pgc2 pgc3 pgc4 pd vbn op on vdd vss tx_paths
 
 * drivers
 XDRP op gp vdd vss driver_p

@@ -11,6 +11,9 @@ SPACE = kit.um(kit.rule("Mn_b"))
 VIA_HALF = kit.um(kit.rule("Vn_a")) // 2 + kit.um(kit.rule("Mn_c1"))
 MIN_RUN = kit.snap(-(-round(kit.rule("Mn_d") * 1e6) // WIRE))
 COLUMN_PITCH = VIA_HALF + WIRE // 2 + SPACE
+
+# Two columns of one net from the two rows land on one Metal5 track, so their pads keep a space
+PAD_PITCH = 2 * VIA_HALF + SPACE
 TRACK_PITCH = WIRE + SPACE
 TRACK_GAP = SPACE
 
@@ -52,37 +55,46 @@ def floor_grid(value):
     return value // GRID * GRID
 
 
-def free_column(low, high, taken, pitch, leftmost=True):
-    """The leftmost or rightmost x in low..high at least pitch from every taken x, or None."""
+def free_column(low, high, taken, pitch, leftmost=True, net=None, pad_pitch=0):
+    """The leftmost or rightmost x in low..high at least pitch from every taken x, or None.
+
+    taken holds (x, net) pairs; a column of the same net keeps pad_pitch, where that is wider.
+    """
     if low > high:
         return None
-    candidates = {low, high} | {x + pitch for x in taken} | {x - pitch for x in taken}
-    fits = [x for x in candidates if low <= x <= high and all(abs(x - other) >= pitch for other in taken)]
+
+    def apart(other_net):
+        return max(pitch, pad_pitch) if net is not None and other_net == net else pitch
+
+    candidates = {low, high} | {x + apart(other) for x, other in taken} | {x - apart(other) for x, other in taken}
+    fits = [x for x in candidates if low <= x <= high and all(abs(x - other_x) >= apart(other) for other_x, other in taken)]
     if not fits:
         return None
     return min(fits) if leftmost else max(fits)
 
 
-def choose_columns(spans, start, owner="", pitch=COLUMN_PITCH, inset=VIA_HALF, blocked=()):
-    """An x for each net's vertical inside its track's span, pitch apart, right of start where one fits.
+def choose_columns(spans, start, owner="", pitch=COLUMN_PITCH, inset=VIA_HALF, blocked=(), nets=None):
+    """An x for each port's vertical inside its track's span, pitch apart, right of start where one fits.
 
-    Nets are served by the right end of their span, so a short span is not crowded out by a long one.
-    A net with no room right of start takes the free column nearest to start. Columns keep the pitch
-    from every x in blocked, too.
+    Ports are served by the right end of their span, so a short span is not crowded out by a long one.
+    A port with no room right of start takes the free column nearest to start. Columns keep the pitch
+    from every x in blocked, too, and PAD_PITCH from a blocked column of their own net, where nets maps
+    each port to its net and blocked holds (x, net) pairs.
     """
     preferred = kit.snap(start + WIRE // 2, GRID)
-    taken = list(blocked)
+    taken = [item if isinstance(item, tuple) else (item, None) for item in blocked]
     columns = {}
-    for net in sorted(spans, key=lambda net: (spans[net][1], spans[net][0], net)):
-        left, right = spans[net]
+    for port in sorted(spans, key=lambda port: (spans[port][1], spans[port][0], port)):
+        left, right = spans[port]
+        net = nets.get(port) if nets else None
         low, high = kit.snap(left + inset, GRID), floor_grid(right - inset)
-        x = free_column(max(low, preferred), high, taken, pitch)
+        x = free_column(max(low, preferred), high, taken, pitch, net=net, pad_pitch=PAD_PITCH)
         if x is None:
-            x = free_column(low, high, taken, pitch, leftmost=False)
+            x = free_column(low, high, taken, pitch, leftmost=False, net=net, pad_pitch=PAD_PITCH)
         if x is None:
-            raise LayoutError(f"{owner}: port {net} has no free Metal4 column in its span {left}..{right} nm")
-        columns[net] = x
-        taken.append(x)
+            raise LayoutError(f"{owner}: port {port} has no free Metal4 column in its span {left}..{right} nm")
+        columns[port] = x
+        taken.append((x, None))
     return columns
 
 
@@ -176,9 +188,9 @@ class Assembly:
             missing = [port for port in cell.ports if port not in spans]
             if missing:
                 raise LayoutError(f"{self.name}: port {', '.join(missing)} of {cell.name} has no Metal3 track")
-            blocked = [instance.local_x(x) for _, x, other, _ in self.columns if other.row != instance.row]
+            blocked = [(instance.local_x(x), net) for net, x, other, _ in self.columns if other.row != instance.row]
             local = choose_columns({port: spans[port] for port in cell.ports}, cell.main_start(),
-                                   f"{self.name}: instance {instance.name}", blocked=blocked)
+                                   f"{self.name}: instance {instance.name}", blocked=blocked, nets=instance.nets)
             instance.columns = {port: instance.x(x) for port, x in local.items()}
             for port in cell.ports:
                 self.columns.append((instance.nets[port], instance.columns[port], instance, port))
