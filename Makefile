@@ -64,15 +64,16 @@ $(PRIMITIVES:%=build/%.gds): build/%.gds: $(LIBRARY) src/cunning/generate.py | $
 
 primitives: $(PRIMITIVES:%=build/%.gds)
 
-# Guard-ring rule script on the transmitter's cells; extraction carries no substrate
-RING_CHECKS := delay_line:delay_line delay_fixed:delay_fixed pulse_gen:lobe_gate pulse_gen:edge_buffer pulse_gen:delay_lobe \
-  pulse_gen:lobe_bias
-rings: tx $(VENV)
+# Guard-ring rule script on the transmitter's cells and the primitives; extraction carries no substrate
+# Each check names the table's folder under design, the GDS under build and the cell
+RING_CHECKS := $(addprefix uwb_tx:,delay_line:delay_line delay_fixed:delay_fixed pulse_gen:lobe_gate \
+  pulse_gen:edge_buffer pulse_gen:delay_lobe pulse_gen:lobe_bias) $(foreach name,$(PRIMITIVES),primitives:$(name):$(name))
+rings: tx primitives $(VENV)
 	status=0; \
 	for check in $(RING_CHECKS); do \
-	  gds=build/$${check%%:*}.gds; cell=$${check#*:}; \
-	  echo "rings: $$cell in $$gds"; \
-	  $(PYTHON) -m cunning.analysis.rings $$gds $(DESIGN)/rings.toml --cell $$cell || status=1; \
+	  IFS=: read -r folder gds cell <<< "$$check"; \
+	  echo "rings: $$cell in build/$$gds.gds against design/$$folder/rings.toml"; \
+	  $(PYTHON) -m cunning.analysis.rings build/$$gds.gds design/$$folder/rings.toml --cell $$cell || status=1; \
 	done; \
 	exit $$status
 

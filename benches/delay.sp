@@ -27,19 +27,20 @@ xdut in out c0 c1 c2 c3 pd vbn vdd vss delay_line
 * Load of the next stage's input
 cload out vss 3f
 
+* Delay target of the trim step, a constant vector named delay_target
+.include $ROOT/design/uwb_tx/target.spice
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set appendwrite
 
-* Trim ladder of bt: 32 currents, linear, from 1/1.4 to 1/0.6 of nominal. The target is the
-* extracted line's code-8 delay at mos_tt and the nominal current (nominal_mid_ps of
-* signoff sim signoff/uwb_tx.toml delay --corner mos_tt --samples 0).
+* Trim ladder of bt: 32 currents, linear, from 1/1.4 to 1/0.6 of nominal
 let nominal = 2.5632e-6
 let low = 0.7142857
 let rung = 0.0307220
-let target = 296.28e-12
+let target = delay_target
 let supply = @vdd[dc]
 let half = supply / 2
 echo "ladder $&low $&rung"

@@ -1,6 +1,7 @@
-** delay_fixed: edge delays T and 2T after the trim step
-* The reference delay_line sets the reference current by the delay bench's trim step, and
-* delay_fixed then runs on that vbn.
+** delay_fixed: edge delays T and 2T after the trim step, beside the codes of the delay line
+* The reference delay_line sets the reference current by the delay bench's trim step. Its codes
+* are then swept on that current, because DL2 and DL3 are the same cell, and delay_fixed runs on
+* the same vbn.
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -13,7 +14,7 @@ vin nin 0 pwl(0 0 20p 0 40p 1 2520p 1 2540p 0)
 ein in vss nin 0 {vdd}
 edata data vss nin 0 {vdd}
 
-* Reference line at code 8, loaded as in the delay bench
+* Reference line, loaded as in the delay bench
 vk0 k0 0 0
 vk1 k1 0 0
 vk2 k2 0 0
@@ -34,16 +35,20 @@ xl1n t1b t1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xl2p t2b t2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xl2n t2b t2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
+* Delay target of the trim step, a constant vector named delay_target
+.include $ROOT/design/uwb_tx/target.spice
+
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set appendwrite
 
-* Trim ladder of bt: 32 currents, linear, from 1/1.4 to 1/0.6 of nominal. The target is the
-* extracted line's code-8 delay at mos_tt and the nominal current (nominal_mid_ps of
-* signoff sim signoff/uwb_tx.toml delay --corner mos_tt --samples 0).
+* Trim ladder of bt: 32 currents, linear, from 1/1.4 to 1/0.6 of nominal
 let nominal = 2.5632e-6
 let low = 0.7142857
 let rung = 0.0307220
-let target = 296.28e-12
+let target = delay_target
 let supply = @vdd[dc]
 let half = supply / 2
 echo "ladder $&low $&rung"
@@ -171,18 +176,20 @@ echo "chosen $&best"
 let current = nominal * (low + best * rung)
 alter iref dc = $&current
 
-* Measure both edges on the chosen current
-tran 1p 900p 0 4p
-meas tran single trig v(data) val=$&half rise=1 targ v(t1) val=$&half rise=1
-meas tran double trig v(data) val=$&half rise=1 targ v(t2) val=$&half rise=1
-let t_ps = single * 1e12
-let t2_ps = double * 1e12
-let t_err_ps = t_ps - 250
-let t2_err_ps = t2_ps - 500
-echo "t_ps = $&t_ps"
-echo "t2_ps = $&t2_ps"
-echo "t_err_ps = $&t_err_ps"
-echo "t2_err_ps = $&t2_err_ps"
+* Sweep the reference line's codes, each from its own operating point as a held code is
+while code < 16
+  alter vk0 dc = code % 2
+  alter vk1 dc = floor(code / 2) % 2
+  alter vk2 dc = floor(code / 4) % 2
+  alter vk3 dc = floor(code / 8) % 2
+  tran 1p 400p 0 8p
+  wrdata fixed_codes_wave.txt v(in) v(out)
+  let code = code + 1
+end
+
+* Run both fixed delays on the chosen current
+tran 1p 800p 0 4p
+wrdata fixed_wave.txt v(data) v(t1) v(t2)
 .endc
 
 .end

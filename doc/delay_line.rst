@@ -61,7 +61,8 @@ its span is at least 44 ps and its largest step at most 4.5 ps at every corner,
 an edge 5 ns after another moves by at most 1 ps at mos_tt and mos_ss, the line
 draws at most 50 uA and code 8 takes at most 300 ps. Of those, the one whose
 code-8 delay moves least between 1.14 V and 1.26 V, at the worse of mos_tt and
-mos_ss, is chosen. The search took 117 s with ``--jobs 7``.
+mos_ss, is chosen. The search took 117 s with ``--jobs 7`` (``make sizes`` of
+2026-12-23).
 
 The chosen line has one stage, a base of 64 fingers of 2/2 um, a starve device
 of three 1/2 um fingers on a diode of four, and a restoring inverter of
@@ -103,7 +104,11 @@ The cell measures 176 um by 18 um.
      - 3.66
 
 The figures are the sums of the capacitors on each net in the netlist that
-``signoff extract signoff/uwb_tx.toml delay_line`` writes.
+``signoff extract signoff/uwb_tx.toml delay_line`` writes. Those of ``y0``,
+``s0`` and ``out`` were first written on 2026-12-23, and the extraction in the
+full ``signoff run signoff/uwb_tx.toml`` of 2026-12-24 gives the same. The
+``x2`` figure is from the first line, which the present layout replaced on
+2026-12-23, and the run that extracted it is not recorded.
 
 Testbench
 ---------
@@ -118,14 +123,16 @@ current, and tries that step with both neighbours. Where the nearest step is
 more than one step from the prediction, it refits with a fixed part and tries
 again, and it widens the window until the nearest step has both neighbours
 tried. The target is the extracted line's code-8 delay at mos_tt and the
-nominal current, 296.28 ps. The measure ``python -m cunning.analysis.delay``
+nominal current, 296.28 ps. It is set once, in ``design/uwb_tx/target.spice``,
+which the ``delay``, ``lobe`` and ``fixed`` benches include and the tests
+read. The measure ``python -m cunning.analysis.delay``
 checks the deck's choice against the trials in the log and gives no code
 figure where the nearest step is more than 3 % from the target.
 
 With the trim applied, the bench runs the 16 codes, each from its own
 operating point, and then four strobes at code 8: one from rest and one 5, 10
-and 20 ns after the one before. A run takes 3.6 to 3.7 s of one core at mos_ss (five reruns of the deck
-that ``signoff sim`` left).
+and 20 ns after the one before. A run takes 3.6 to 3.7 s of one core at
+mos_ss (five reruns, on 2026-12-23, of the deck that ``signoff sim`` left).
 
 .. list-table:: Bench figures
    :header-rows: 1
@@ -152,9 +159,14 @@ that ``signoff sim`` left).
 Performance
 -----------
 
-These figures are from ``signoff run signoff/uwb_tx.toml`` on the extracted
-netlist. The crossings and the supply and temperature tables come from
-``signoff sim signoff/uwb_tx.toml delay --samples 0`` with ``--at``.
+The corner figures and the mismatch figures below are from ``signoff run
+signoff/uwb_tx.toml`` of 2026-12-23 on the extracted netlist, and the full
+run of 2026-12-24 gives the same figures. The crossings and the supply and
+temperature tables come from ``signoff sim signoff/uwb_tx.toml delay
+--samples 0`` of 2026-12-23 with ``--at`` (``--corner mos_ss --at temp=-20
+--at vdd=1.14``, ``--corner mos_ff --at temp=-20 --at vdd=1.26``, ``--at
+vdd=1.14,1.26`` and ``--at temp=-20,27,85``), and the same commands on
+2026-12-24 give the same figures.
 
 .. list-table::
    :header-rows: 1

@@ -1,14 +1,15 @@
 Design review
 =============
 
-A design review of the plan came before any design work, and later readings of
-the plan and stand-in simulations added more cases. These tables keep each
-failing case in the project's terms, how serious it is, what the design does
-about it, and the test or run that covers it. A row whose part is not built yet
-says so, and the part is listed in ``signoff/pending``. The delay-line figures
-come from ``signoff run signoff/uwb_tx.toml`` on the extracted line, and the
-crossings from ``signoff sim signoff/uwb_tx.toml delay --samples 0`` with
-``--at``.
+A design review of the architecture came before any design work, and later
+readings of it and stand-in simulations added more cases. These tables keep
+each failing case in the project's terms, how serious it is, what the design
+does about it, and the test or run that covers it. A row whose part is not
+built yet says so, and the part is listed in ``signoff/pending``. The
+delay-line figures come from ``signoff run signoff/uwb_tx.toml`` of
+2026-12-23 on the extracted line, which the full run of 2026-12-24 repeats,
+and the crossings from ``signoff sim signoff/uwb_tx.toml delay --samples 0``
+with ``--at`` of 2026-12-23.
 
 First review
 ------------
@@ -25,15 +26,15 @@ First review
    * - R1
      - A three-cycle train with ``x`` resting low puts the 0.96 to 1.61 GHz
        lines only 15 to 21 dB under the peak, so the mask is missed by
-       14 to 24 dB at the planned swing.
+       14 to 24 dB at a swing of 60 mV peak to peak.
      - high
      - The spectrum sets the amplitude. A pulse-shaping study compares a
        series-resonant current drive with a voltage drive resting at VDD/2.
-     - The pulse-shaping study (``doc/pulse_shaping.rst``). It holds: with
-       ``x`` floating between the lobes the margin is 17 to 23 dB short at
-       the simulated swing, and with ``x`` held at VDD/2 by the divider and
-       a 1 pF shunt the shortfall drops to 1 to 7 dB. ``psd_margin`` waits for
-       the tx bench.
+     - The pulse-shaping study (``doc/pulse_shaping.rst``). The case is
+       real: with ``x`` floating between the lobes the PSD margin is -18.3 to
+       -21.5 dB at the simulated swing, and with ``x`` held at VDD/2 by the
+       divider and a 1 pF shunt it is -2.6 to -9.0 dB (-2.6 to -4.9 dB at
+       8 nH). ``psd_margin`` waits for the tx bench.
    * - R2
      - Read from the line spectrum, every band edge snaps to a 200 MHz line,
        and a true edge at 3.02 GHz passes as 3.20 GHz.
@@ -52,9 +53,10 @@ First review
        tuning rejects a code where it is not zero.
      - ``overlap_ps`` is measured on the output devices' currents over the
        whole burst (``cunning.analysis.spectrum``, tested on ideal pulses).
-       The study finds 0 ps at mos_tt and mos_ff and 5 to 8 ps at mos_ss,
-       where the lobes are wider than the guard. The tuning's rejection comes
-       with ``src/cunning/tune``.
+       The study finds 0 ps at mos_tt and mos_ff and 6.2 to 8.0 ps at mos_ss,
+       where the lobes are wider than the guard (``held_overlap`` in
+       ``signoff/pending``). The tuning that rejects such codes is not built
+       yet (``unbuilt:study:tuning``).
    * - R4
      - One 4-bit line cannot span the long delays in small steps, the step
        grows as 1/I, and a long starved stage swallows a 100 ps pulse.
@@ -130,8 +132,9 @@ First review
      - high
      - The study sizes the network for a loaded Q of about 2.5 or more.
      - The study compares 8 nH (Q near 4) with 5 nH (Q near 2.5) at the
-       three corners; 8 nH gives 3 to 4 dB more margin everywhere. Band rows
-       not met yet (see P5 to P7).
+       three corners. With voltage drive 8 nH gives 4.1 to 4.2 dB more margin
+       at every corner, and with current drive the two are within 0.1 dB.
+       Band rows not met yet (see P5 to P7).
 
 Stand-in runs and the edge line
 --------------------------------
@@ -204,16 +207,18 @@ Pulse generator and fixed delays
 These cases come from building ``pulse_gen`` and ``delay_fixed`` out of the
 edge line and from rebuilding ``pulse_gen`` on ramps. Unless a row says
 otherwise, the figures of the rebuilt cell are from ``signoff sim
-signoff/uwb_tx.toml lobe --samples 0`` at the three corners, the same with
-``--corner mos_ss --at temp=-20 --at vdd=1.14`` and ``--corner mos_ff --at
-temp=-20 --at vdd=1.26`` for the crossings, ``signoff sim
-signoff/uwb_tx.toml lobe_copies`` for the 40 mismatch samples and ``signoff
-sim signoff/uwb_tx.toml standing --samples 0``, all of 2026-12-24 on the
-extracted cells. The stage study is ``.venv/bin/python
-design/uwb_tx/lobe_study.py --jobs 7`` of 2026-12-24 (``doc/lobe_study_runs.rst``),
-and the spread by device group is ``.venv/bin/python
-design/uwb_tx/lobe_spread.py`` with 12 seeds on a sample folder of that
-``lobe_copies`` run. ``doc/pulse_gen.rst`` has the tables.
+signoff/uwb_tx.toml lobe lobe_copies`` at the three corners and over the 40
+mismatch samples, the same bench with ``--samples 0 --corner mos_ss --at
+temp=-20 --at vdd=1.14`` and ``--corner mos_ff --at temp=-20 --at
+vdd=1.26`` for the crossings, and ``signoff sim signoff/uwb_tx.toml standing
+--samples 0``, all of 2026-12-24 on the extracted cells. The full ``signoff
+run signoff/uwb_tx.toml`` of 2026-12-24 gives the same corner and mismatch
+figures. The stage study is ``.venv/bin/python design/uwb_tx/lobe_study.py
+--jobs 7`` of 2026-12-24 (``doc/lobe_study_runs.rst``). The spread by device
+group is ``.venv/bin/python design/uwb_tx/lobe_spread.py`` with 12 seeds on
+sample 1 of a ``lobe_copies`` run of the rebuilt cell, whose folder was not
+kept, so those figures are not tied to a dated run. ``doc/pulse_gen.rst`` has
+the tables.
 
 .. list-table::
    :header-rows: 1
@@ -252,7 +257,7 @@ design/uwb_tx/lobe_spread.py`` with 12 seeds on a sample folder of that
      - Standing current of every line costs energy on every pulse.
      - medium
      - A copy of ``pulse_gen`` draws 402, 399 and 406 uA and
-       ``delay_fixed`` 41, 39 and 43 uA at mos_tt, mos_ss and mos_ff with the
+       ``delay_fixed`` 36, 34 and 38 uA at mos_tt, mos_ss and mos_ff with the
        lines at code 8. About 350 uA of a copy is DL5's ramp source and
        ``lobe_bias``, which ``pd`` cuts between bursts, so three copies, the
        fixed delays and DL1 to DL3 draw about 1.36 mA of the 1.5 mA budget (DL1 to DL3 about 116 uA, as in
@@ -261,9 +266,10 @@ design/uwb_tx/lobe_spread.py`` with 12 seeds on a sample folder of that
      - Hand figure here; the ``energy`` row comes with the top.
    * - R28
      - Over 40 samples the first ``pulse_gen`` gave a guard of -29 to 35 ps
-       and copies' width errors of 10 to 52 ps, and its lobes vanished at
-       mos_ss: the starved stage node fell to about 0.5 V by charge sharing,
-       and the restoring inverter crossed on the slow tail after it.
+       and copies' width errors of 10 to 52 ps (CI run of 2026-12-23), and
+       its lobes vanished at mos_ss: the starved stage node fell to about
+       0.5 V by charge sharing, and the restoring inverter crossed on the
+       slow tail after it.
      - high
      - Every delay inside the cell is now a ramp from a saturated source
        read by one restoring inverter. The width is an unstarved inverter
@@ -283,6 +289,45 @@ design/uwb_tx/lobe_spread.py`` with 12 seeds on a sample folder of that
        T/2 = 122.5 ps at T = 245 ps, and ``lobe_copies`` fires the copies
        245 ps apart. The tuning that centres the band is not built.
      - ``lobe_guard``; tuning and ``quint_band_*`` (pending)
+   * - R30
+     - After the trim the first ``delay_fixed`` gave T of 271, 277 and
+       263 ps and 2T of 562, 587 and 538 ps at mos_tt, mos_ss and mos_ff,
+       past the 24 ps that DL2 and DL3 correct, and no row read the fixed
+       bench.
+     - medium
+     - ``delay_fixed`` was rebuilt (R31) and the fixed bench sweeps the
+       reference line's 16 codes on the trimmed current, so
+       ``cunning.analysis.fixed`` prints ``t_ps``, ``t2_ps`` and
+       ``reach_margin_ps``, judged by ``fixed_reach``. In ``signoff sim
+       signoff/uwb_tx.toml fixed --samples 0`` of 2026-12-24, T is 246.4,
+       241.3 and 247.4 ps and 2T 489.1, 497.9 and 478.7 ps at mos_tt,
+       mos_ss and mos_ff, with 19.5, 11.2 and 11.0 ps of room. At mos_ff,
+       -20 C, 1.26 V (same bench with ``--at``) T is 243.9 ps and 2T
+       467.8 ps, 0.4 ps of room. At mos_ss, -20 C, 1.14 V T is 265.1 ps and
+       2T 546.1 ps, 39.1 ps past the reach, which no code can take up
+       (36.9 ps left with DL1 at code 8, 21.4 ps with DL1 moved to 14).
+     - ``fixed_reach`` at the three corners; the crossings run outside CI
+       and the slow and cold one stays listed under ``unbuilt:study:crossings``
+   * - R31
+     - The fixed stages do not track the reference line as the trim moves
+       the current, and the second stage tracks worse than the first.
+     - high
+     - Fixed-bench runs of the extracted cell found three causes. The first
+       stage's edge kicks ``vn`` through the starve device, which sped the
+       second stage, so a gate capacitor of 120 square microns now holds
+       ``vn``. The second stage starts on the slow edge of the first stage's
+       restoring inverter, so its switch shares charge late, and at
+       mos_ss it ran 6 % longer than at mos_tt while the first stage moved
+       by 2 %. Its node also carries 2.8 fF more wire than the first stage's,
+       so it has 5 starve fingers against the first stage's 4, on a base of
+       68 units and the delay line's restoring inverter. A stage shortened
+       to 245 ps by more current or a smaller inverter than the delay
+       line's is less starved than the line, so the slow and cold crossing,
+       where the trim raises the current by 37 %, slows it 7 to 16 %
+       against the line (schematic sweeps of stand-in variants outside the
+       committed benches gave the same trend). Output inverters that
+       sharpen ``t1`` made it worse, because they switch on the slow edge.
+     - ``fixed_reach``; slow and cold crossing listed
    * - R32
      - A 5-bit width code that switches currents steps as 1/I and cannot
        cover plus or minus 25 % in 4 ps steps.
@@ -315,12 +360,12 @@ design/uwb_tx/lobe_spread.py`` with 12 seeds on a sample folder of that
        corner; 10.4 to 19.4 s a sample, of which about 4 s sets up the 1386
        mismatch devices of three extracted copies and 0.8 s finds the
        operating point), 11.2 together: still about 1 over the 10 that the
-       plan leaves the lobe benches. Tried and not taken: a 10 ps step limit
-       (moves the edges by 0.4 ps), the KLU solver (twice as slow), a 1.4 ns
+       CI budget leaves the lobe benches. Tried and not taken: a 10 ps step
+       limit (moves the edges by 0.4 ps), the KLU solver (twice as slow), a 1.4 ns
        window (35 ps left after the last lobe), and long steps with trtol 1
        and reltol 1e-4 for the history run (13.5 s to 9 s a corner, 0.2
        core-minutes in all).
-     - CI wall time in the closing note of issue 18.
+     - CI wall time on 2 cores, in the timed CI log.
    * - P1
      - The extracted lobes came out twice the schematic's width and D.
      - high
@@ -347,22 +392,26 @@ design/uwb_tx/lobe_spread.py`` with 12 seeds on a sample folder of that
        mos_ss, 4.11 ps beside code 0 against 4 ps, because the steps grow
        with the ramp inverter's delay (about 1.7 ps at mos_ff). Two sizes of
        unit capacitor were run: 1.4 um (4.11 ps) and 1.3 um (4.05 ps, the
-       fast and cold crossing then needing the last code, 31). The range
-       leaves no room for a smaller step at mos_ss.
+       fast and cold crossing then needing the last code, 31, in a trial
+       whose run folder was not kept). The range leaves no room for a smaller
+       step at mos_ss.
      - ``lobe_step`` (pending, 4.11 ps at mos_ss); the crossing runs outside
        CI.
    * - P4
      - T and 2T after the trim must stay within what the DL2 and DL3 codes
        can correct, about 24 ps either way of code 8.
      - high
-     - Not changed here. T is 271, 277 and 263 ps and 2T 562, 587 and
-       538 ps at mos_tt, mos_ss and mos_ff (fixed bench of 2026-12-23).
-     - ``fixed`` bench; ``unbuilt:cell:delay_fixed`` stays pending.
+     - Rebuilt (R30, R31): T is 246.4, 241.3 and 247.4 ps and 2T 489.1,
+       497.9 and 478.7 ps at mos_tt, mos_ss and mos_ff, 11.0 ps of room
+       at the least.
+     - ``fixed_reach``
    * - P8
      - At mos_ss the drivers' PMOS lobe came out 48 ps and the NMOS lobe
-       61 ps from lobes of 100 ps at the combiner's input (balance 12.9 ps),
-       because each stage after the OR delays a lobe's leading edge more than
-       its trailing edge.
+       61 ps from lobes of 100 ps at the combiner's input (balance 12.9 ps,
+       ``signoff sim signoff/uwb_tx.toml lobe --samples 0`` of 2026-12-23,
+       with a 6 um stack and the 1.5/0.5 um clamp diode of P11), because
+       each stage after the OR delays a lobe's leading edge more than its
+       trailing edge.
      - high
      - The NAND3's stacked NMOS are 4.5 um instead of 6 um, which delays the
        trailing edge at the OR. The balance is 1.27, 1.94 and 1.09 ps at
@@ -391,17 +440,18 @@ design/uwb_tx/lobe_spread.py`` with 12 seeds on a sample folder of that
    * - P11
      - With a 1.5/0.5 um clamp diode in ``lobe_bias``, ``vc`` sat 0.09 V
        under the supply at mos_ss, -20 C, 1.14 V, the PMOS copy left
-       saturation, and D came out 182 ps at ``c5`` = 0 (140 ps at mos_ss),
-       against 122.5 ps.
+       saturation, and D came out 182 ps at ``c5`` = 0 (a crossing run whose
+       folder was not kept) and 140 ps at mos_ss (the lobe run of 2026-12-23
+       in P8), against 122.5 ps.
      - high
      - The clamp diode is 6/0.5 um. D at the picked code is now 122.2,
        123.4 and 123.5 ps at the corners, 121.6 ps at the slow and cold
        crossing and 123.2 ps at the fast and cold one. The lower ``vc`` lets
        the ramp node fall to about 0.1 V, so the DAC leaves saturation after
-       the edge, and the history figure grew from 1.5 to 2.7 ps to 2.3 to
-       3.6 ps (3.12 ps at mos_tt). On the schematic, D at code 0 at the
-       slow and cold crossing came out 5 % over D at code 4 at mos_tt with
-       the 6/0.5 um diode, 14 and 22 % over with 4/0.5 and 3/0.5 um, and
+       the edge, and the history figure grew from 1.5 to 2.7 ps (the run of
+       2026-12-23) to 2.3 to 3.6 ps (3.12 ps at mos_tt). On the schematic,
+       D at code 0 at the slow and cold crossing came out 5 % over D at
+       code 4 at mos_tt with the 6/0.5 um diode, 14 and 22 % over with 4/0.5 and 3/0.5 um, and
        80 to 93 % over with diodes of 0.13 um length, which kept the
        history near 1 ps; a wider clamp device and
        a decoupling capacitor on ``vn`` gained under 0.6 ps (schematic
@@ -447,9 +497,12 @@ Its figures are in ``doc/pulse_shaping_runs.rst``.
        edge past 5.0 GHz.
      - high
      - The study holds the codes and scales every delay by 0.97 and 1.03.
-       At Q near 4 the upper edge moves by about 83 MHz for 3 % and keeps
-       262 and 460 MHz of spare at mos_tt and mos_ss, but only 111 MHz at
-       mos_ff. The lower edge fails at every corner, because T is long (P7).
+       At Q near 4 the upper edge moves by 83 to 87 MHz for 3 % at mos_tt
+       and mos_ff and keeps 262 and 460 MHz of spare at mos_tt and mos_ss,
+       but only 111 MHz at mos_ff. At the tuned delays the lower edge is under
+       3.1 GHz only at mos_ss (2.333 GHz). Over the 3 % scales it falls 90 MHz
+       under 3.1 GHz at mos_tt and keeps 5 MHz at mos_ff, short of the 130 MHz
+       asked for, because T is long (P7).
      - Pulse-shaping study; ``held_band_*`` rows wait for the held bench.
    * - R26
      - A band edge within 126 MHz of the window fails once the trim drifts.
@@ -466,15 +519,17 @@ Its figures are in ``doc/pulse_shaping_runs.rst``.
        input of 4/2 um. A 120 ps input lobe leaves it as 117 to 122 ps at
        mos_ss and mos_ff. The lobe bench now loads ``pulse_gen`` with these
        combiners and drivers.
-     - ``lobe`` bench at mos_tt: reach 3.17 ps, step 4.02 ps.
+     - ``lobe`` bench. With the first ``pulse_gen`` it gave a reach of
+       3.17 ps and a step of 4.02 ps at mos_tt (CI run of 2026-12-23).
    * - P6
      - With ``x`` floating between the lobes, L_bw rings with the 50 fF pad
-       capacitance near 7 GHz, so the 10 dB band runs to 7.5 GHz or more.
+       capacitance near 7 GHz, so the 10 dB band runs to 7.4 GHz or more
+       (4.93 GHz at mos_ff with 5 nH).
        The divider alone (2.5 kohm) cannot hold ``x`` at that frequency.
      - high
      - A 1 pF ``cap_cmim`` from ``x`` to ground beside the divider, so ``x``
-       is a stiff node. The band at mos_tt drops from 2.7 to 7.7 GHz to
-       about 3.0 to 4.7 GHz.
+       is a stiff node. The band at mos_tt, 8 nH, drops from 2.874 to
+       7.988 GHz to 3.105 to 4.651 GHz.
      - Pulse-shaping study.
    * - P7
      - T stays near 255 ps at mos_tt and over 300 ps at mos_ss even at the
@@ -483,10 +538,10 @@ Its figures are in ``doc/pulse_shaping_runs.rst``.
        3.1 GHz and each doublet carries charge that lifts the lines under
        1.61 GHz.
      - high
-     - Still open. The fixed delays (P4) must be fixed ahead of the output
-       stage, and the lobes at the gates (P8, P10) with the top. The study moves DL1 to code 15 to
+     - Still open. The fixed delays (P4) are rebuilt, and the lobes at the
+       gates (P8, P10) come with the top. The study moves DL1 to code 15 to
        shorten T and steps the trim down at mos_ss to form lobes at all.
-     - ``unbuilt:cell:delay_fixed``, ``lobe_reach``, ``quint_band_*``.
+     - ``fixed_reach``, ``lobe_reach``, ``quint_band_*``.
 
 Second review
 -------------
@@ -502,11 +557,11 @@ Second review
    * - S1
      - The bias trim stops at a scale of 0.75, which may not reach a slow part
        at -20 C and 1.14 V, and no bench runs there.
-     - Held for the earlier plan. The edge line is 1.32 times slower at
-       mos_ss, -20 C and 1.14 V than at mos_tt with the reference held
-       (391.5 against 296.3 ps at code 8), which needs a current scale of
-       1.51. The trim now reaches 1/0.6, and the ``delay`` bench at that
-       crossing finds step 26 within 0.33 %.
+     - The case is real for a trim that stops at 0.75. The edge line is
+       1.32 times slower at mos_ss, -20 C and 1.14 V than at mos_tt with the
+       reference held (391.5 against 296.3 ps at code 8), which needs a
+       current scale of 1.51. The trim now reaches 1/0.6, and the ``delay``
+       bench at that crossing finds step 26 within 0.33 %.
      - Fixed for the line: the ``delay`` bench's trim ladder, run at the
        crossing outside CI. Still open for the block: ``trim_reach`` with
        ``bias_ref``, and the tx and wake benches at the crossing
@@ -514,14 +569,14 @@ Second review
    * - S2
      - The sequencer says nothing about data bits that arrive during the wake
        wait, so the RTL and its testbench can agree on any reading.
-     - Holds for the plan. The sequencer must have a ``ready`` output that is
+     - The case is real. The sequencer must have a ``ready`` output that is
        high on each clock that takes a bit; ``burst`` stays high until the last
        bit is taken; ``pd`` rises only after the last pulse has left the block.
      - Not built yet (``unbuilt:rtl:burst_seq``).
    * - S3
      - Codes are tuned at one temperature and held while it changes, but every
        bench retunes at its own corner.
-     - Holds for the plan, and more strongly than first measured. With the
+     - The case is real, and larger than first measured. With the
        reference current held, the edge line's code-8 delay falls by about
        16 % from -20 C to 85 C at every corner (mos_tt 317.6 to 267.1 ps,
        mos_ss 371.0 to 309.8 ps, mos_ff 279.3 to 234.2 ps; ``signoff sim ...

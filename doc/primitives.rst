@@ -3,8 +3,8 @@ Primitives
 
 The library's four primitives are commands, ``python -m cunning mirror``,
 ``pair``, ``idac`` and ``capbank``; the README lists their flags and what each
-draws. ``make primitives`` builds the four example cells from the commands of
-the plan's Library section, and ``signoff/primitives.toml`` signs them off
+draws. ``make primitives`` builds the four example cells with the commands
+that the Makefile gives for each, and ``signoff/primitives.toml`` signs them off
 against the schematics in ``design/primitives/`` with the locked rows of
 ``signoff/primitives.limits.toml``.
 
@@ -102,12 +102,13 @@ every corner; only the MIM itself follows the cap corner (608.0, 668.2 and
 Stretch rows, 40 mismatch samples at mos_tt, same run:
 
 - ``mirror_sigma``: sigma of ``ratio_pct`` 5.00 %, limit 2 %, **not met**.
-  The 2/0.5 um units of the plan's command are 1 um² each; at 100 uA instead of
-  20 uA a one-off bench run still gave 2.53 %, so the row needs larger units,
-  not only a higher bias.
+  The 2/0.5 um units of the ``mirror_1x4`` command are 1 um² each. At
+  100 uA instead of 20 uA a one-off bench run, whose folder was not kept,
+  still gave 2.53 %, so the row needs larger units, not only a higher bias.
 - ``pair_offset_sigma``: sigma of ``offset_mv`` 1.97 mV, limit 3 mV, met.
 - ``idac_dnl_mc``: worst DNL 0.621 LSB (sample 9, the 7 to 8 step), limit
   0.5 LSB, **not met** in one sample of 40; the mean is 0.19 LSB. The step from
   seven units to eight carries the mismatch of fifteen 0.5 um² units.
 
-Both misses stand in ``signoff/pending``.
+Both misses stand in ``signoff/pending`` as ``missed:row:mirror_sigma`` and
+``missed:row:idac_dnl_mc``.

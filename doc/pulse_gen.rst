@@ -11,16 +11,66 @@ both cells is built from the stage of ``delay_line`` and runs on the same
 Fixed delays
 ------------
 
-``delay_fixed`` is two edge stages in a chain, fed by an always-on base of 80
-unit fingers on ``vbn`` and the delay line's mirrors, with no code. ``t1``
-carries the edge T after ``in`` and ``t2`` carries it 2T after ``in``. The
-falling edge of ``in`` resets both stages, and ``pd`` cuts the current as in
-the delay line. The base is close to the delay line's current at code 8, and
-the restoring inverters are lighter than the delay line's to shorten the
-stage to T, because a stage on the same current as the reference line tracks
-that line over the corners once the trim has set it. A stage on 1.4 times
-the current, with the delay line's inverter, came out 5 % slow at mos_ss
-after the trim.
+``delay_fixed`` is two edge stages of the delay line's kind in a chain, fed
+by an always-on base of 68 unit fingers on ``vbn`` and the delay line's
+mirrors, with no code. ``t1`` carries the edge T after ``in`` and ``t2``
+carries it 2T after ``in``. The falling edge of ``in`` resets both stages,
+and ``pd`` cuts the current as in the delay line. Both stages use the delay
+line's restoring inverter. The first stage has 4 starve fingers and the
+second 5, because the second stage's node carries more wire and its switch
+turns on with the slow edge of ``t1``. A gate capacitor on ``vn`` keeps the
+first stage's edge from moving the second stage's current.
+
+After the trim, T and 2T must lie where the codes of DL2 and DL3 still reach
+245 ps and 490 ps beside DL1 at code 8, with one code to spare at each end.
+The fixed bench sweeps the reference line's codes on the trimmed current
+and prints that room as ``reach_margin_ps`` (row ``fixed_reach``, at least
+0 ps), with the codes that bring each spacing nearest its target.
+
+.. list-table:: Fixed delays after the trim (``signoff sim signoff/uwb_tx.toml fixed --samples 0`` of 2026-12-24; crossings with ``--at``)
+   :header-rows: 1
+
+   * - Condition
+     - T (ps)
+     - 2T (ps)
+     - Room (ps)
+     - DL2 and DL3 codes, DL1 at 8
+     - DL1, DL2 and DL3 codes, DL1 free
+   * - mos_tt
+     - 246.4
+     - 489.1
+     - 19.5
+     - 8, 8
+     - 8, 8, 8
+   * - mos_ss
+     - 241.3
+     - 497.9
+     - 11.2
+     - 9, 5
+     - 8, 9, 5
+   * - mos_ff
+     - 247.4
+     - 478.7
+     - 11.0
+     - 7, 11
+     - 8, 7, 11
+   * - mos_ff, -20 C, 1.26 V
+     - 243.9
+     - 467.8
+     - 0.4
+     - 8, 14
+     - 8, 8, 14
+   * - mos_ss, -20 C, 1.14 V
+     - 265.1
+     - 546.1
+     - -39.1
+     - 0, 0 (36.9 ps short)
+     - 14, 7, 1 (21.4 ps short)
+
+At the slow and cold crossing the trim raises the current by 37 %, and the
+fixed stages, less starved than the delay line, slow by 7 to 16 % against
+it, so 2T is out of reach there. ``doc/design_review.rst`` (R30, R31) gives
+what was tried.
 
 .. list-table::
    :header-rows: 1
@@ -219,11 +269,14 @@ output devices' gates at the picked codes and their difference
 apart at mos_tt on the mos_tt codes, each lobe into one combiner input
 inverter, one short transient for each of 40 mismatch samples.
 
-The corners are from ``signoff sim signoff/uwb_tx.toml lobe --samples 0`` of
-2026-12-24 and the crossings from the same with ``--corner mos_ss --at
-temp=-20 --at vdd=1.14`` and ``--corner mos_ff --at temp=-20 --at
-vdd=1.26``, all on the extracted cell. At the slow and cold crossing the
-bench's own measure stops at the gates (below), so its figures there are
+The corners are from ``signoff sim signoff/uwb_tx.toml lobe lobe_copies`` of
+2026-12-24, and the full ``signoff run signoff/uwb_tx.toml`` of the same day
+gives the same figures. The crossings are from ``signoff sim
+signoff/uwb_tx.toml lobe --samples 0`` with ``--corner mos_ss --at temp=-20
+--at vdd=1.14`` and ``--corner mos_ff --at temp=-20 --at vdd=1.26`` of
+2026-12-24. All of them run on the extracted cell. At the slow and cold
+crossing the bench's own measure stops at the gates (below), so its figures
+there are
 taken from the visits in its log and, for the history, from
 ``cunning.analysis.lobe.history_figure`` on its history wave.
 
@@ -285,7 +338,7 @@ taken from the visits in its log and, for the history, from
      - 1.09
      - no value
      - 0.92
-     - 5 (issue)
+     - 5, no row
    * - ``history_ps``
      - 3.12
      - 3.56
@@ -300,49 +353,50 @@ the trim does not move, so they grow from about 1.7 ps at mos_ff to about
 4 ps at mos_ss, while 32 codes must still reach 100 ps at the fast and cold
 crossing (code 28 of 31). Units of 1.3 um instead of 1.4 um left the step at
 4.05 ps at mos_ss and moved the fast and cold crossing to code 31, the end of
-the range, so the 1.4 um units stay.
+the range, so the 1.4 um units stay. That trial's run folder was not kept, so
+its figures are not tied to a dated run.
 
 At the slow and cold crossing the top's combiner and drivers lose the lobe:
 the lobe reaches only 1.03 V of 1.14 V at the combiner's input, and the
 NAND3's output stops at 0.79 V, so neither gate moves and the bench gives no
 balance there (P10). The combiner's stacked NMOS are 4.5 um instead of 6 um:
-with 6 um the PMOS lobe at the gates came out 48 ps and the NMOS lobe 61 ps
-at mos_ss (balance 12.9 ps), because each later stage delays a lobe's
-leading edge more than its trailing edge; the narrower stack delays the
-trailing edge at the OR and brings the balance under 2 ps at every corner
-(P8). Other sizes of the input inverters, the NAND3 and the drivers, and
+with 6 um (and the 1.5/0.5 um clamp diode below) the PMOS lobe at the gates
+came out 48 ps and the NMOS lobe 61 ps at mos_ss (balance 12.9 ps, ``signoff
+sim signoff/uwb_tx.toml lobe --samples 0`` of 2026-12-23), because each later
+stage delays a lobe's leading edge more than its trailing edge. The narrower
+stack delays the trailing edge at the OR and brings the balance under 2 ps at
+every corner (P8). Other sizes of the input inverters, the NAND3 and the drivers, and
 PMOS ratios of 3 and 4, were run on the same extracted lobes in a sweep
 outside the project's benches, not committed, and none formed a lobe at the
 gates at that crossing.
 
 ``lobe_bias``'s clamp diode is 6/0.5 um. With 1.5/0.5 um, ``vc`` sat 0.09 V
 under the supply at the slow and cold crossing, the PMOS copy that feeds it
-left saturation, and D came out 182 ps at ``c5`` = 0 there and 140 ps at
-mos_ss; now D is within 1.5 ps of 122.5 ps at every corner and crossing. The
+left saturation, and D came out 182 ps at ``c5`` = 0 there (a crossing run
+whose folder was not kept) and 140 ps at mos_ss (the lobe run of 2026-12-23
+above); now D is within 1.5 ps of 122.5 ps at every corner and crossing. The
 lower ``vc`` lets the ramp node fall further after the edge, and the history
 figure grew by about 1 ps (P11).
 
 Over 40 mismatch samples at mos_tt (seeds 1 to 40, ``signoff sim
-signoff/uwb_tx.toml lobe_copies`` of 2026-12-24, codes 10 and 10) the guard
-runs from 14.87 to 23.99 ps (one sample under 15 ps) and the copies' width
-error from 0.94 to 7.51 ps, against 15 ps and 10 ps. With mismatch on one
-group at a time (``.venv/bin/python design/uwb_tx/lobe_spread.py`` on the
-folder of sample 1, 12 seeds), D carries the spread: 1.5 ps of its sigma
-comes from ``DL5`` (1.3 ps of it the sense inverter), 1.4 to 1.8 ps from
-``lobe_bias`` (nearly all of it the source diode of 4 fingers against the
+signoff/uwb_tx.toml lobe lobe_copies`` of 2026-12-24, codes 10 and 10) the
+guard runs from 14.87 to 23.99 ps (one sample under 15 ps) and the copies'
+width error from 0.94 to 7.51 ps, against 15 ps and 10 ps. With mismatch on
+one group at a time (``.venv/bin/python design/uwb_tx/lobe_spread.py`` with
+12 seeds on sample 1 of a ``lobe_copies`` run whose folder was not kept, so
+these figures are not tied to a dated run), D carries the spread. 1.5 ps of
+its sigma comes from ``DL5`` (1.3 ps of it the sense inverter), 1.4 to
+1.8 ps from ``lobe_bias`` (nearly all of it the source diode of 4 fingers against the
 DAC's 40 to 55), and 1.3 to 1.4 ps from each lobe gate's edge path; each
 lobe's width has a sigma of 1.3 to 1.4 ps from its own gate. A larger source
 diode and sense inverter are the next step for ``lobe_guard``; each costs
 standing current or slows the ramp.
 
-The fixed bench (``signoff sim signoff/uwb_tx.toml fixed --samples 0`` of
-2026-12-23) gives T of 271.1, 277.1 and 263.4 ps and 2T of 561.9, 587.0 and
-537.9 ps at mos_tt, mos_ss and mos_ff after the trim; ``delay_fixed`` was not
-changed here. Every row that misses is listed in ``signoff/pending``, and
+Every row that misses is listed in ``signoff/pending``, and
 ``doc/design_review.rst`` gives the causes.
 
 With every line at code 8, one copy of ``pulse_gen`` draws 402, 399 and
-406 uA and ``delay_fixed`` 41, 39 and 43 uA at mos_tt, mos_ss and mos_ff
+406 uA and ``delay_fixed`` 36, 34 and 38 uA at mos_tt, mos_ss and mos_ff
 (``signoff sim signoff/uwb_tx.toml standing --samples 0`` of 2026-12-24).
 About 350 uA of a copy is ``DL5``'s ramp source and ``lobe_bias``, which
 ``pd`` cuts between bursts.

@@ -63,9 +63,11 @@ Study
 corner headers, and then works at each corner in three steps.
 
 1. The reference current is set on the trim ladder of the ``delay`` bench so
-   that a reference ``delay_line`` at code 8 is nearest its mos_tt delay
-   (296.27 ps). Where the widest width code then gives no lobe of 100 ps,
-   the ladder is stepped down two rungs at a time.
+   that a reference ``delay_line`` at code 8 is nearest its delay at mos_tt on
+   the nominal current, which the study measures first on the same extracted
+   line instead of reading the benches' delay target. Where the widest width
+   code then gives no lobe of 100 ps, the ladder is stepped down two rungs at
+   a time.
 2. A simple search on the three paths (``tx_paths`` with the drivers and the
    output stage as load): ``pgc`` for a mean lobe width of 100 ps after the
    combiners, c5 for D = 125 ps between the output devices' gates, then c2
@@ -83,8 +85,8 @@ it is not a substitute for the tx bench. The band, ``psd_margin_db``,
 ``energy_pj`` and ``overlap_ps`` come from ``cunning.analysis.spectrum``.
 The largest swing that keeps 3 dB of margin is the simulated peak-to-peak
 swing scaled by the margin's distance from 3 dB, which assumes that the
-spectrum's shape does not change with the drive. No second run at that
-swing was made.
+spectrum's shape does not change with the drive. One further run with the
+output devices halved checks that assumption at mos_tt (see Results).
 
 The trim, codes and lobes that the search found:
 
@@ -121,7 +123,7 @@ The figures below are from ``make shaping`` of 2026-12-23 (results in
    * - mos_ss
      - 2.333 to 4.539
      - -849, 460
-     - -2.9 at 1.40 GHz
+     - -2.8 at 1.40 GHz
      - 16.3
      - 8.3
      - 11.87
@@ -138,30 +140,36 @@ The figures below are from ``make shaping`` of 2026-12-23 (results in
 The current-driven candidate (``x`` floating between the lobes) fails by a
 wide margin. Between the lobes nothing holds ``x``, so L_bw rings with the
 pad capacitance and the small capacitance of ``x`` near 7 GHz. The 10 dB band
-runs from under 3 GHz to 7.2 GHz or more, and the PSD margin is 17 to 23 dB
-short at the simulated swing at every corner, which leaves 8 to 12 mV of
-swing at 3 dB of margin. The divider alone (``divider`` in the runs table,
-mos_tt only) is no better, at 2.86 to 7.87 GHz and -18.7 dB, because
-2.5 kohm does not hold ``x`` at 7 GHz.
+runs from under 3 GHz to 7.4 GHz or more (to 4.93 GHz at mos_ff with 5 nH),
+and the PSD margin is -18.3 to -21.5 dB at the simulated swing at every
+corner, which leaves 8.5 to 9.7 mV of swing at 3 dB of margin. The divider
+alone (``divider`` in the runs table, mos_tt only) is no better, at 2.86 to
+7.87 GHz and -18.7 dB, because 2.5 kohm does not hold ``x`` at 7 GHz.
 
 The voltage-driven candidate with the shunt C_x removes the ringing, and the
 upper band edge keeps more than 130 MHz at mos_tt and mos_ss. The worst line
 sits in the 0.96 to 1.61 GHz segment at every corner, so the mask, not the
 band, sets the swing: about 18 mV peak to peak at mos_tt and 20 mV at mos_ff.
-A loaded Q near 4 gives 2 to 4 dB more margin than 2.5 at every corner, as
-expected from the steeper skirt of the series network.
+A loaded Q near 4 gives 4.1 to 4.2 dB more margin than 2.5 at every corner
+with voltage drive, as expected from the steeper skirt of the series network.
 
-The quintuplet PSD against the mask at mos_tt, voltage drive, 8 nH. The
-lines at multiples of 200 MHz stand about 15 dB above the rest, and the line
-at 1.6 GHz sets the margin:
+The plot below is the quintuplet PSD at mos_tt, voltage drive, 8 nH and the
+full-size output devices, at the tuned delays (replayed x1.001), from ``make
+shaping`` of 2026-12-23. The red segments are the FCC indoor mask. The lines
+at multiples of 200 MHz stand about 15 dB above the rest, and the line at
+1.6 GHz sets the margin. The generator now labels the mask and draws the
+3 dB back-off as well, but this plot is the one from that run, because
+drawing it again needs the study's runs again:
 
 .. image:: pulse_shaping_psd.png
 
-The swing at 3 dB of margin was checked once with a second run: the output
-devices halved to 2/0.13 and 1/0.13 um at mos_tt, 8 nH and the 0.97 delay
-scale gave 17.4 mV and a margin of 4.87 dB, where scaling the full-size run
-(34.9 mV, -1.05 dB) predicts 4.99 dB. The band moved by 2 MHz. ``tx_core``
-therefore carries the halved devices. At mos_ff, under the 1.03 scale, the
+The swing at 3 dB of margin was checked once with a further run of the same
+``make shaping``: the output devices halved to 2/0.13 and 1/0.13 um at
+mos_tt, 8 nH and the 0.97 delay scale gave 17.4 mV and a margin of 4.87 dB,
+where scaling the full-size run (34.9 mV, -1.05 dB) predicts 4.99 dB. The
+generated table lists the full-size runs only, so these figures appear here
+alone. The band moved by 2 MHz. ``tx_core`` therefore carries the halved
+devices. At mos_ff, under the 1.03 scale, the
 margin needs about a third of the simulated size, which the tx bench must
 settle.
 
@@ -186,7 +194,8 @@ output stage:
   vanish in the combiner, so the study steps the trim down to rung 3. Every
   delay is then about 23 % slower, T is over 300 ps and the band falls to
   2.3 GHz. The lobes there are also wider than the guard, so the output
-  devices conduct together for 5 to 8 ps (``lobe_reach``).
+  devices conduct together for 6.2 to 8.0 ps (``held_overlap`` in
+  ``signoff/pending``).
 * The NMOS lobes come out 10 to 30 ps narrower than the PMOS lobes after the
   combiner, so each doublet carries net charge, which lifts the lines under
   1.61 GHz.

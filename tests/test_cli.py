@@ -1,6 +1,7 @@
 """Command line of the primitives: outputs, and every bad input of the design review's R8"""
 
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -8,7 +9,8 @@ from pathlib import Path
 
 import pytest
 
-SOURCE = Path(__file__).resolve().parents[1] / "src"
+ROOT = Path(__file__).resolve().parents[1]
+SOURCE = ROOT / "src"
 GDS_HEADER = bytes([0x00, 0x06, 0x00, 0x02])
 
 COMMANDS = {
@@ -97,6 +99,22 @@ BAD = [
     ("capbank --unit 20by20 --count 4", "not of the form"),
     ("capbank --unit 20x20 --count 4 --name 3cells", "not a plain name"),
     ("resistor --w 1", "invalid choice"),
+    ("mirror --ratio 1:4 --w inf --l 0.5", "not a finite number"),
+    ("mirror --ratio 1:4 --w 2 --l=-inf", "not a finite number"),
+    ("mirror --ratio 1:4 --w nan --l 0.5", "not a finite number"),
+    ("idac --bits 4 --unit-w 1e400 --unit-l 0.5", "not a finite number"),
+    ("idac --bits 4 --unit-w 1 --unit-l 0.5 --switch-l 1e400", "not a finite number"),
+    ("pair --w 1e300 --l 0.3 --fingers 8", "over the kit maximum"),
+    ("mirror --ratio 1:4 --w 10.005 --l 0.5", "over the kit maximum"),
+    ("mirror --ratio 1:4 --w 2 --l 10.005 --ring ntap", "over the kit maximum"),
+    ("idac --bits 4 --unit-w 10.005 --unit-l 0.5", "over the kit maximum"),
+    ("idac --bits 4 --unit-w 1 --unit-l 0.5 --switch-w 10.005", "over the kit maximum"),
+    ("capbank --unit " + "9" * 400 + "x20 --count 4", "not a finite size"),
+    ("capbank --unit 20x1" + "0" * 300 + " --count 4", "largest MIM"),
+    ("mirror --ratio 1:17 --w 2 --l 0.5 --pattern AB", "out of range 1 to 16"),
+    ("mirror --ratio 17:1 --w 2 --l 0.5 --pattern AB", "out of range 1 to 16"),
+    ("mirror --ratio 1:200 --w 2 --l 0.5 --pattern AB", "out of range 1 to 16"),
+    ("pair --w 4 --l 0.3 --fingers 99999999999999999999", "out of range"),
 ]
 
 
@@ -118,6 +136,10 @@ def test_bad_input_is_refused_in_one_line(arguments, message, output, tmp_path):
     "capbank --unit 75x75 --count 1",
     "capbank --unit 1.14x1.14 --count 32",
     "idac --bits 6 --unit-w 1 --unit-l 0.5",
+    "mirror --ratio 1:16 --w 0.5 --l 0.13 --pattern AB",
+    "mirror --ratio 16:1 --w 0.5 --l 0.13 --pattern AB",
+    "mirror --ratio 1:1 --w 10 --l 10 --pattern AB --ring ntap",
+    "idac --bits 1 --unit-w 10 --unit-l 10 --switch-w 10 --switch-l 10",
 ])
 def test_values_at_the_limits_are_drawn(arguments, tmp_path):
     result = run(arguments + " -o cell.gds", tmp_path)
@@ -166,3 +188,87 @@ def test_a_device_without_contacts_is_caught_after_generation(tmp_path):
     assert result.returncode == 1
     assert "without contacts" in text
     assert files(work) == []
+
+
+# Outputs: both files or neither
+
+
+def blocked_by_folder(folder):
+    (folder / "cell.gds").mkdir()
+    return "cell.gds"
+
+
+def blocked_by_file(folder):
+    (folder / "blocker").write_text("a file where a folder is needed\n")
+    return "blocker/cell.gds"
+
+
+@pytest.mark.parametrize("block", [blocked_by_folder, blocked_by_file])
+def test_an_unwritable_gds_leaves_no_spice(block, tmp_path):
+    # Both blocks hold for root as well, unlike a read-only mode
+    gds = block(tmp_path)
+    before = files(tmp_path)
+    result = run(f"capbank --unit 10x10 --count 2 -o {gds} --spice nets/cell.spice", tmp_path)
+    lines = result.stderr.decode().splitlines()
+    print(gds, lines[-2:])
+    assert result.returncode == 1
+    assert "error" in lines[-1]
+    assert files(tmp_path) == before
+    assert not (tmp_path / "nets").exists()
+
+
+def test_an_unwritable_spice_leaves_no_gds(tmp_path):
+    blocked_by_file(tmp_path)
+    result = run("capbank --unit 10x10 --count 2 -o out/cell.gds --spice blocker/cell.spice", tmp_path)
+    print(result.stderr.decode().splitlines()[-1:])
+    assert result.returncode == 1
+    assert files(tmp_path) == ["blocker"]
+    assert not (tmp_path / "out").exists()
+
+
+# Console script and the README's commands
+
+
+def clean_environment():
+    return {key: value for key, value in os.environ.items() if key not in ("PYTHONPATH", "VIRTUAL_ENV")}
+
+
+def test_the_console_script_draws_into_a_new_folder(tmp_path):
+    script = Path(sys.prefix) / "bin" / "cunning"
+    assert script.is_file(), f"no console script {script}; reinstall the package into the venv"
+    result = subprocess.run([str(script), *"capbank --unit 10x10 --count 2 -o new/folder/bank.gds".split()],
+                            cwd=tmp_path, env=clean_environment(), capture_output=True, timeout=300)
+    print(result.stderr.decode())
+    assert result.returncode == 0
+    assert files(tmp_path) == ["new/folder/bank.gds", "new/folder/bank.spice"]
+    assert (tmp_path / "new/folder/bank.gds").read_bytes()[:4] == GDS_HEADER
+
+
+def readme_commands():
+    """The set-up line and the commands of the README's block of primitive commands."""
+    text = (ROOT / "README.md").read_text()
+    for block in re.findall(r"```\n(.*?)```", text, re.S):
+        lines = [line for line in block.splitlines() if line.strip()]
+        if any(line.startswith("cunning ") for line in lines):
+            return lines
+    raise AssertionError("README has no block of cunning commands")
+
+
+def test_the_readme_commands_work_as_printed(tmp_path):
+    lines = readme_commands()
+    setup = [line for line in lines if not line.startswith("cunning ")]
+    commands = [line for line in lines if line.startswith("cunning ")]
+    print(setup, commands)
+    assert setup == ["source .venv/bin/activate"]
+    assert len(commands) == 4
+    for index, command in enumerate(commands):
+        folder = tmp_path / str(index)
+        folder.mkdir()
+        script = f"set -e\ncd {ROOT}\n{setup[0]}\ncd {folder}\n{command}\n"
+        result = subprocess.run(["bash", "-c", script], env=clean_environment(), capture_output=True, timeout=300)
+        print(command, result.stderr.decode().splitlines()[-1:])
+        assert result.returncode == 0
+        assert result.stdout[:4] == GDS_HEADER
+        name = command.split()[1]
+        assert [path.split("/")[0] for path in files(folder)] == ["build"]
+        assert files(folder)[0].startswith(f"build/{name}")

@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from cunning import kit
 from cunning.analysis import delay
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -55,11 +56,12 @@ HISTORY_STARTS = [50.0, 5050.0, 15050.0, 35050.0]
 
 
 def history_block(delays, reset=120.0, starts=HISTORY_STARTS):
-    """Strobes at rest and 5, 10 and 20 ns after the one before, each with its own delay."""
+    """Strobes at rest and 5, 10 and 20 ns after the one before, each with its own delay; None for no edge."""
     time = np.arange(0.0, 38000.0 + 0.5, 1.0)
     source = sum(trapezoid(time, start, start + STROBE) for start in starts)
     response = sum(
-        trapezoid(time, start + value, start + STROBE + reset) for start, value in zip(starts, delays)
+        trapezoid(time, start + value, start + STROBE + reset)
+        for start, value in zip(starts, delays) if value is not None
     )
     return {"time": time * 1e-12, "v(in)": source, "v(out)": response}
 
@@ -336,6 +338,53 @@ def test_history_takes_the_largest_departure_in_either_order(history, worst):
         assert figures[f"history_{gap}_ps"] == pytest.approx(value - history[0], abs=0.01)
 
 
+@pytest.mark.parametrize("history", [
+    (200.0, 200.1, 200.3, 200.2),
+    (200.0, 200.2, 200.3, 200.1),
+    (200.0, 200.3, 200.2, 200.1),
+    (200.0, 200.1, 200.2, 200.3),
+    (200.0, 199.7, 200.2, 200.1),
+    (200.0, 200.1, 200.2, 199.7),
+])
+def test_history_picks_the_greatest_of_three_unequal_values(history):
+    figures, _ = figures_of(linear_delays(), history=history)
+    print(history, figures["history_ps"])
+    assert figures["history_ps"] == pytest.approx(0.3, abs=0.01)
+
+
+@pytest.mark.parametrize("missing", [1, 2, 3])
+def test_a_missing_history_edge_blanks_the_figure(missing, tmp_path):
+    history = [200.0, 200.3, 200.1, 200.2]
+    history[missing] = None
+    gap = (5, 10, 20)[missing - 1]
+    figures, rows = figures_of(linear_delays(), history=history)
+    notes = {name: spoiled for name, _, spoiled in rows}
+    print(history, figures["history_ps"], notes["history_ps"])
+    assert math.isnan(figures["history_ps"])
+    assert math.isnan(figures[f"history_{gap}_ps"])
+    assert any(f"edge {gap} ns after" in note for note in notes["history_ps"])
+    assert any(f"edge {gap} ns after" in note for note in notes[f"history_{gap}_ps"])
+    for other in (5, 10, 20):
+        if other != gap:
+            assert math.isfinite(figures[f"history_{other}_ps"])
+
+    # Print the blank and the note from the command line
+    folder = write_run(tmp_path / "run", history=history)
+    result = run_cli("--vdd", "1.2", str(folder))
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0
+    assert "history_ps = nan" in result.stdout
+    assert f"note: history: the edge {gap} ns after the one before does not rise within the strobe" in result.stdout
+
+
+def test_a_missing_edge_from_rest_blanks_every_history():
+    figures, rows = figures_of(linear_delays(), history=(None, 200.3, 200.1, 200.2))
+    notes = {name: spoiled for name, _, spoiled in rows}
+    assert math.isnan(figures["history_ps"])
+    assert all(math.isnan(figures[f"history_{gap}_ps"]) for gap in (5, 10, 20))
+    assert any("from rest" in note for note in notes["history_ps"])
+
+
 @pytest.mark.parametrize("later", [201.99, 202.01])
 def test_history_just_beside_its_limit(later):
     figures, _ = figures_of(linear_delays(), history=(200.0, later, 200.0, 200.0))
@@ -467,7 +516,7 @@ def test_missing_or_bad_arguments_fail(arguments, message):
 def ngspice(deck, folder):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck)
-    init = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    init = kit.pdk_root() / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
     shutil.copy(init, folder / ".spiceinit")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
                             env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))

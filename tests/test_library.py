@@ -150,17 +150,49 @@ def strapped_cell(order):
     cell = layout.Cell("probe", [], [group], [])
     cell.place()
     group.side = 1
-    cell.ubox = lambda *args: None
-    return cell, group
+    boxes = []
+    cell.ubox = lambda layer, edge, side, x1, u1, x2, u2: boxes.append((layer, x1, u1, x2, u2))
+    return cell, group, boxes
 
 
 def test_a_strap_between_neighbours_is_drawn():
-    cell, group = strapped_cell(["left", "right", "tie"])
+    cell, group, boxes = strapped_cell(["left", "right", "tie"])
     cell.draw_backside(group, 0)
+    left, right, tie = group.devices
+    print("boxes", boxes)
+
+    # Find the ends: the drain of the left device and the source of the right one
+    ends = [x for dev in (left, right) for x, term in dev.strips if dev.nets()[term] == "m"]
+    assert len(ends) == 2 and ends[0] < ends[1]
+    deepest = max(left.w_nm, right.w_nm)
+    top, bottom = -(deepest + layout.STRAP[0]), -(deepest + layout.STRAP[1])
+
+    # Check the bar along the back, from one end to the other
+    bars = [box for box in boxes if box[2] == top and box[4] == bottom]
+    assert len(bars) == 1
+    layer, x1, _, x2, _ = bars[0]
+    assert layer == "Metal1"
+    assert x1 < ends[0] and x2 > ends[1]
+    assert x2 < tie.x0 + devices.STRIP_CENTER
+
+    # Check a stub from each end strip down to the bar
+    for x in ends:
+        stubs = [box for box in boxes if box[1] < x < box[3] and box[4] == top]
+        assert len(stubs) == 1
+        assert stubs[0][0] == "Metal1"
+        assert stubs[0][2] == -deepest
+
+    # Keep the bar between the devices and the ring, clear of every tie
+    ring_inner = max(dev.w_nm for dev in group.devices) + layout.RING_BACK_CLEAR
+    assert bottom > -ring_inner
+    ties = [box for box in boxes if box[4] == -(ring_inner + layout.RING_WIDTH // 2)]
+    tie_strips = [x for dev in group.devices for x, term in dev.strips if dev.nets()[term] == "vss"]
+    assert len(ties) == len(tie_strips) == 3
+    assert all(tie[1] > x2 or tie[3] < x1 for tie in ties)
 
 
 def test_a_strap_across_a_tie_fails():
-    cell, group = strapped_cell(["left", "tie", "right"])
+    cell, group, _ = strapped_cell(["left", "tie", "right"])
     with pytest.raises(layout.LayoutError, match="crosses the tie"):
         cell.draw_backside(group, 0)
 

@@ -11,6 +11,7 @@ import numpy as np
 import pytest
 
 from cunning.analysis import delay, lobe
+from cunning.analysis.target import FILE as TARGET_FILE, read as read_target
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCE = ROOT / "src"
@@ -21,7 +22,7 @@ IDEAL_DECK = ROOT / "tests" / "cases" / "lobe" / "ideal_lobes.cir"
 VDD = 1.2
 EDGE = 20.0
 STEP = 5.0
-TARGET = 296.28e-12
+TARGET = read_target(ROOT / TARGET_FILE)
 NOMINAL = 296.36e-12
 
 # Strobe crossings of the three copies and of copy 1's second strobe, and run lengths, in ps
@@ -296,7 +297,7 @@ def run_folder(folder, capsys, mode="lobe"):
 
 # Figures of tests/cases/lobe/ideal_lobes.cir, worked from the edges its comments state
 IDEAL_LOBE = {
-    "trim_rung": 9, "trim_scale": delay.ladder_scale(9), "trim_error_pct": (298.42 / 296.28 - 1) * 100,
+    "trim_rung": 9, "trim_scale": delay.ladder_scale(9), "trim_error_pct": (298.42e-12 / TARGET - 1) * 100,
     "width_reach_ps": 102.4 - 100, "reach_code": 16, "width_step_ps": (62.4 + 2.5 * 17 - 2.2) - (62.4 + 2.5 * 16 - 3),
     "width_code": 15, "d_code": 8, "d_step_ps": 127.4 - 123.5,
     "p_rise_ps": 330 - 30, "p_fall_ps": 429.9 - 30, "n_rise_ps": 453.5 - 30, "n_fall_ps": 550.4 - 30,
@@ -314,7 +315,7 @@ IDEAL_COPIES = {
 def measure_ideal(folder, deck, mode):
     """Run the ideal deck in folder, keep its output as the log and measure the run."""
     folder.mkdir()
-    (folder / "ideal.cir").write_text(deck)
+    (folder / "ideal.cir").write_text(deck.replace("$ROOT", str(ROOT)))
     result = subprocess.run(["ngspice", "-b", "ideal.cir"], cwd=folder, capture_output=True, text=True,
                             env=dict(os.environ, OMP_NUM_THREADS="1"))
     assert result.returncode == 0, result.stderr[-500:]

@@ -9,6 +9,7 @@ from pathlib import Path
 
 import pytest
 
+from cunning import kit
 from cunning.analysis import primitives
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -16,7 +17,7 @@ SOURCE = ROOT / "src"
 BENCHES = ROOT / "benches"
 SCHEMATICS = ROOT / "design" / "primitives"
 CONFIG = ROOT / "signoff" / "primitives.toml"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+PDK_ROOT = kit.pdk_root()
 MODELS = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 TECH = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "klayout" / "python" / "sg13g2_pycell_lib" / "sg13g2_tech.json"
 

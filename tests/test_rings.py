@@ -1,7 +1,8 @@
-"""Guard-ring rule on drawn rings, bad input and the delay line's table"""
+"""Guard-ring rule on drawn rings, bad input, the transmitter's table and the primitives' table"""
 
 import importlib.util
 import os
+import re
 import subprocess
 import sys
 import tomllib
@@ -16,6 +17,7 @@ from cunning.layout import MARKER_LAYER, MARKER_PREFIX
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "block"
+PRIMITIVE_TABLE = ROOT / "design/primitives/rings.toml"
 
 # Drawn sizes, in nm
 FINGER_L = 130
@@ -339,6 +341,23 @@ def test_group_missing_from_the_gds_fails(tmp_path, capsys):
     ]
 
 
+@pytest.mark.parametrize("listed", ["amp", "bias"])
+def test_marked_group_missing_from_the_table_fails(tmp_path, capsys, listed):
+    drawing = Drawing()
+    first = group(drawing, "amp", "ptap", 3, ring="ptap")
+    group(drawing, "bias", "ptap", 2, x=first.right + 3000, ring="ptap")
+    other = "bias" if listed == "amp" else "amp"
+    gates = {"amp": 3, "bias": 2}
+    text = table((CELL, listed, "ptap", gates[listed]))
+    status, lines, _ = check(tmp_path, capsys, drawing, text, "--cell", CELL)
+    assert status == 1
+    assert lines == [
+        f"{CELL} {listed}: closed ptap ring, {gates[listed]} gates inside",
+        f"{CELL}: group {other} marked in the GDS but not in the table",
+        "rings: FAIL, 1 of 2 groups",
+    ]
+
+
 def test_group_marked_twice_fails(tmp_path, capsys):
     drawing = Drawing()
     box = group(drawing, "amp", "ptap", 3, ring="ptap")
@@ -346,6 +365,86 @@ def test_group_marked_twice_fails(tmp_path, capsys):
     status, lines, _ = check(tmp_path, capsys, drawing, table((CELL, "amp", "ptap", 3)))
     assert status == 1
     assert lines[0] == f"{CELL}: group amp marked 2 times in the GDS"
+
+
+@pytest.mark.parametrize("order", [("zeta", "alpha"), ("alpha", "zeta")])
+def test_unlisted_groups_are_reported_by_name(tmp_path, capsys, order):
+    drawing = Drawing()
+    first = group(drawing, "amp", "ptap", 3, ring="ptap")
+    for number, name in enumerate(order, 1):
+        group(drawing, name, "ptap", 1, x=first.right + number * 4000, ring="ptap")
+    status, lines, _ = check(tmp_path, capsys, drawing, table((CELL, "amp", "ptap", 3)))
+    assert status == 1
+    assert lines[1:] == [
+        f"{CELL}: group alpha marked in the GDS but not in the table",
+        f"{CELL}: group zeta marked in the GDS but not in the table",
+        "rings: FAIL, 2 of 3 groups",
+    ]
+
+
+def test_marked_group_of_an_unlisted_cell_fails(tmp_path, capsys):
+    drawing = Drawing()
+    group(drawing, "amp", "ptap", 3, ring="ptap")
+    text = table(("other", "bias", "ntap", 2))
+    status, lines, _ = check(tmp_path, capsys, drawing, text, "--cell", CELL)
+    assert status == 1
+    assert lines == [f"{CELL}: group amp marked in the GDS but not in the table", "rings: FAIL, 1 of 1 group"]
+
+
+def test_unlisted_cell_without_a_marker_fails(tmp_path, capsys):
+    drawing = Drawing()
+    box, _ = drawing.devices("nmos", 0, 3)
+    drawing.ring("ptap", box)
+    text = table(("other", "bias", "ntap", 2))
+    status, lines, _ = check(tmp_path, capsys, drawing, text, "--cell", CELL)
+    assert status == 1
+    assert lines == [f"{CELL}: no group marked in the GDS or listed in the table", "rings: FAIL, 1 cell"]
+
+
+@pytest.mark.parametrize("marked", [False, True])
+def test_unlisted_top_cell_fails_without_the_cell_option(tmp_path, capsys, marked):
+    drawing = Drawing()
+    group(drawing, "amp", "ptap", 3, ring="ptap")
+    spare = drawing.layout.create_cell("spare")
+    drawing.box("Metal1", 0, 0, 1000, 1000, cell=spare)
+    if marked:
+        drawing.marker("bias", db.Point(500, 500), cell=spare)
+    status, lines, _ = check(tmp_path, capsys, drawing, table((CELL, "amp", "ptap", 3)))
+    assert status == 1
+    if marked:
+        assert lines[1:] == ["spare: group bias marked in the GDS but not in the table", "rings: FAIL, 1 of 2 groups"]
+    else:
+        assert lines[1:] == ["spare: no group marked in the GDS or listed in the table", "rings: FAIL, 1 cell"]
+
+
+# Cells listed with no group
+BARE = '[[no_group]]\ncell = "block"\nreason = "capacitors only"\n'
+
+
+def test_cell_listed_with_no_group_passes(tmp_path, capsys):
+    drawing = Drawing()
+    drawing.box("Metal1", 0, 0, 5000, 5000)
+    status, lines, _ = check(tmp_path, capsys, drawing, BARE)
+    assert status == 0
+    assert lines == [f"{CELL}: no group, as listed (capacitors only)", "rings: no group, as listed"]
+
+
+@pytest.mark.parametrize("gates", [1, 3])
+def test_cell_listed_with_no_group_but_gates_fails(tmp_path, capsys, gates):
+    drawing = Drawing()
+    box, _ = drawing.devices("nmos", 0, gates)
+    drawing.ring("ptap", box)
+    status, lines, _ = check(tmp_path, capsys, drawing, BARE, "--cell", CELL)
+    assert status == 1
+    assert lines == [f"{CELL}: {gates} gates, but listed with no group (capacitors only)", "rings: FAIL, 1 cell"]
+
+
+def test_cell_listed_with_no_group_but_a_marker_fails(tmp_path, capsys):
+    drawing = Drawing()
+    group(drawing, "amp", "ptap", 3, ring="ptap")
+    status, lines, _ = check(tmp_path, capsys, drawing, BARE)
+    assert status == 1
+    assert lines == [f"{CELL}: group amp marked in the GDS but not in the table", "rings: FAIL, 1 of 1 group"]
 
 
 def test_cell_option_picks_the_groups(tmp_path, capsys):
@@ -363,9 +462,16 @@ GOOD = table((CELL, "amp", "ptap", 3))
 
 @pytest.mark.parametrize("text, message", [
     ("[[group]\ncell = ", "not valid TOML"),
-    ("", "no [[group]] entries"),
-    ("[group]\ncell = 'block'\n", "no [[group]] entries"),
+    ("", "no [[group]] or [[no_group]] entries"),
+    ("[group]\ncell = 'block'\n", "group is not an array of tables"),
+    ("no_group = 'block'\n", "no_group is not an array of tables"),
     ("group = [1]\n", "not a table"),
+    ("no_group = [1]\n", "no_group 1: not a table"),
+    (BARE.replace('reason = "capacitors only"', ""), "missing key reason"),
+    (BARE.replace('"capacitors only"', '" "'), "not a name"),
+    (BARE + "gates = 0\n", "unknown key gates"),
+    (BARE + "\n" + BARE, "listed twice with no group"),
+    (GOOD + "\n" + BARE, "listed both with groups and with no group"),
     ("title = 'rings'\n" + GOOD, "unknown key title"),
     (GOOD.replace("gates = 3", "gates = 3\nwidth = 2"), "unknown key width"),
     (GOOD.replace("gates = 3", ""), "missing key gates"),
@@ -433,12 +539,12 @@ def test_cell_missing_from_the_gds_is_refused(tmp_path, capsys):
     assert "no cell nocell" in capsys.readouterr().err
 
 
-def test_cell_option_without_groups_is_refused(tmp_path, capsys):
+def test_cell_option_for_a_cell_missing_from_the_gds_is_refused(tmp_path, capsys):
     gds = good_gds(tmp_path)
     toml = tmp_path / "rings.toml"
     toml.write_text(GOOD)
     assert rings.main([str(gds), str(toml), "--cell", "nocell"]) == 2
-    assert "no group of cell nocell" in capsys.readouterr().err
+    assert "no cell nocell" in capsys.readouterr().err
 
 
 # Command line
@@ -507,3 +613,83 @@ def test_ring_table_matches_the_generators():
     for row in drawn:
         print("generator", *row)
     assert sorted(listed) == sorted(drawn)
+
+
+# The primitives, drawn by the command line with the Makefile's commands, against their table
+PRIMITIVE_LINES = {
+    "mirror_1x4": ["mirror_1x4 mirror: closed ptap ring, 7 gates inside", "rings: 1 group, all closed"],
+    "pair_w4_f8": ["pair_w4_f8 pair: closed ptap ring, 16 gates inside", "rings: 1 group, all closed"],
+    "idac_4b": ["idac_4b dac: closed ptap ring, 33 gates inside", "rings: 1 group, all closed"],
+    "capbank_4": ["capbank_4: no group, as listed (MIM capacitors only, no transistor)", "rings: no group, as listed"],
+}
+UNLISTED_LINES = {
+    "mirror_1x4": "mirror_1x4: group mirror marked in the GDS but not in the table",
+    "pair_w4_f8": "pair_w4_f8: group pair marked in the GDS but not in the table",
+    "idac_4b": "idac_4b: group dac marked in the GDS but not in the table",
+    "capbank_4": "capbank_4: no group marked in the GDS or listed in the table",
+}
+
+
+@pytest.fixture(scope="module")
+def primitives(tmp_path_factory):
+    """Draw every primitive of the Makefile into a folder of its own and return the folder."""
+    makefile = (ROOT / "Makefile").read_text()
+    commands = dict(re.findall(r"^COMMAND_(\w+) := (.+)$", makefile, re.MULTILINE))
+    listed = re.search(r"^PRIMITIVES := (.+)$", makefile, re.MULTILINE)
+    assert listed and sorted(listed.group(1).split()) == sorted(commands) == sorted(PRIMITIVE_LINES)
+    folder = tmp_path_factory.mktemp("primitives")
+    environment = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
+    for name, arguments in commands.items():
+        print(f"drawing {name}: {arguments}")
+        result = subprocess.run([sys.executable, "-m", "cunning", *arguments.split(), "-o", f"{name}.gds"],
+                                cwd=folder, env=environment, capture_output=True, text=True, timeout=300)
+        print(result.stderr)
+        assert result.returncode == 0
+    return folder
+
+
+def without_cell(name):
+    """Return the primitives' table text without the entries of one cell."""
+    groups, bare = rings.read_table(PRIMITIVE_TABLE)
+    text = table(*[(group.cell, group.name, group.ring, group.gates) for group in groups if group.cell != name])
+    for cell, reason in bare.items():
+        if cell != name:
+            text += f'\n[[no_group]]\ncell = "{cell}"\nreason = "{reason}"\n'
+    return text
+
+
+@pytest.mark.parametrize("name", sorted(PRIMITIVE_LINES))
+def test_primitive_passes_with_its_table(primitives, name):
+    result = command(primitives / f"{name}.gds", PRIMITIVE_TABLE, "--cell", name)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0
+    assert result.stdout.splitlines() == PRIMITIVE_LINES[name]
+
+
+@pytest.mark.parametrize("name", sorted(PRIMITIVE_LINES))
+def test_primitive_without_its_entry_fails(primitives, tmp_path, capsys, name):
+    toml = tmp_path / "rings.toml"
+    toml.write_text(without_cell(name))
+    status = rings.main([str(primitives / f"{name}.gds"), str(toml), "--cell", name])
+    lines = capsys.readouterr().out.splitlines()
+    print(lines)
+    assert status == 1
+    assert lines[0] == UNLISTED_LINES[name]
+    assert lines[-1].startswith("rings: FAIL, 1 ")
+
+
+@pytest.mark.parametrize("case", ["missing", "garbled", "cut short", "unknown ring"])
+def test_bad_primitive_table_fails(primitives, tmp_path, case):
+    toml = tmp_path / "rings.toml"
+    text = PRIMITIVE_TABLE.read_text()
+    if case == "garbled":
+        toml.write_text(text.replace("[[group]]", "[[group]", 1))
+    elif case == "cut short":
+        toml.write_text(text[: text.index("gates = 7")])
+    elif case == "unknown ring":
+        toml.write_text(text.replace('ring = "ptap"', 'ring = "tap"', 1))
+    result = command(primitives / "mirror_1x4.gds", toml, "--cell", "mirror_1x4")
+    print(case, result.returncode, result.stderr)
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert result.stderr.startswith("error: ")

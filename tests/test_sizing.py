@@ -2,6 +2,7 @@
 
 import collections
 import importlib.util
+import itertools
 import math
 import re
 import tomllib
@@ -175,3 +176,73 @@ def test_evaluate_takes_each_corners_supply_change_against_its_own_delay(tmp_pat
     mid = nominal["mos_ss"] + 3.0 * sizing.MID_CODE
     assert found["low_pct"] == pytest.approx(change["mos_ss"][0] * nominal["mos_ss"] / mid * 100)
     assert found["high_pct"] == pytest.approx(change["mos_ss"][1] * nominal["mos_ss"] / mid * 100)
+
+
+# Worst over the corners, each pick fed unequal values in both orders
+
+
+def evaluate_with(monkeypatch, tmp_path, change=None, later=None, spans=None, steps=None):
+    """Evaluate one candidate on stand-in simulations; each argument maps a corner to its figure."""
+    change = change or {corner: (0.01, -0.01) for corner in sizing.CORNERS}
+    later = later or {corner: 0.1 for corner in sizing.CORNERS}
+    spans = spans or {corner: 48.0 for corner in sizing.CORNERS}
+    steps = steps or {corner: 4.0 for corner in sizing.CORNERS}
+
+    # Set the nominal run's span and top step at mos_tt by its codes 0, 14 and 15
+    def delays(size, unit_ua, workdir, corner="mos_tt", vdd=sizing.VDD, codes=(sizing.MID_CODE,)):
+        base = 200.0
+        if vdd == sizing.SUPPLIES[0]:
+            base *= 1 + change[corner][0]
+        elif vdd == sizing.SUPPLIES[1]:
+            base *= 1 + change[corner][1]
+        values = {code: base + 3.0 * (code - sizing.MID_CODE) for code in range(15)}
+        values[15] = values[14] + steps["mos_tt"]
+        values[0] = values[15] - spans["mos_tt"]
+        return {code: values[code] for code in codes}, {code: 30.0 for code in codes}
+
+    monkeypatch.setattr(sizing, "delays", delays)
+    monkeypatch.setattr(sizing, "solve_current", lambda size, workdir: 0.2)
+    monkeypatch.setattr(sizing, "history", lambda size, unit_ua, workdir, corner="mos_tt": later[corner])
+    monkeypatch.setattr(sizing, "trimmed", lambda size, unit_ua, mid, corner, workdir: (spans[corner], steps[corner]))
+    found = sizing.evaluate(next(sizing.candidates()), tmp_path)
+    print(found)
+    return found
+
+
+@pytest.mark.parametrize("later, worst", [
+    ((0.2, -0.6), -0.6),
+    ((-0.6, 0.2), -0.6),
+    ((0.6, -0.2), 0.6),
+    ((-0.2, 0.6), 0.6),
+])
+def test_evaluate_takes_the_largest_history_of_the_judged_corners(later, worst, tmp_path, monkeypatch):
+    by_corner = dict(zip(sizing.JUDGED, later), mos_ff=5.0)
+    found = evaluate_with(monkeypatch, tmp_path, later=by_corner)
+    assert found["history_ps"] == pytest.approx(worst)
+
+
+@pytest.mark.parametrize("tt, ss, worse", [
+    ((0.03, -0.02), (0.01, -0.005), "mos_tt"),
+    ((0.01, -0.005), (0.03, -0.02), "mos_ss"),
+    ((0.01, -0.04), (0.03, 0.0), "mos_tt"),
+    ((0.03, 0.0), (0.01, -0.04), "mos_ss"),
+])
+def test_evaluate_takes_the_worse_supply_change_in_either_order(tt, ss, worse, tmp_path, monkeypatch):
+    change = {"mos_tt": tt, "mos_ss": ss, "mos_ff": (0.2, -0.2)}
+    found = evaluate_with(monkeypatch, tmp_path, change=change)
+    assert found["low_pct"] == pytest.approx(change[worse][0] * 100)
+    assert found["high_pct"] == pytest.approx(change[worse][1] * 100)
+
+
+@pytest.mark.parametrize("values", list(itertools.permutations((45.0, 47.0, 49.0))))
+def test_evaluate_takes_the_least_span_of_any_corner(values, tmp_path, monkeypatch):
+    found = evaluate_with(monkeypatch, tmp_path, spans=dict(zip(sizing.CORNERS, values)))
+    assert found["least_span_ps"] == pytest.approx(45.0)
+    assert found["span_ps"] == pytest.approx(values[list(sizing.CORNERS).index("mos_tt")])
+
+
+@pytest.mark.parametrize("values", list(itertools.permutations((3.0, 3.5, 4.2))))
+def test_evaluate_takes_the_largest_step_of_any_corner(values, tmp_path, monkeypatch):
+    found = evaluate_with(monkeypatch, tmp_path, steps=dict(zip(sizing.CORNERS, values)))
+    assert found["largest_step_ps"] == pytest.approx(4.2)
+    assert found["top_step_ps"] == pytest.approx(values[list(sizing.CORNERS).index("mos_tt")])

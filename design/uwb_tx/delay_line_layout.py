@@ -23,7 +23,8 @@ FIXED_PORTS = ["in", "t1", "t2", "pd", "vbn", "vdd", "vss"]
 # Lines drawn by this generator; a kind's own table in sizes.toml overrides the delay line's sizes
 CODED = {"delay_line": True, "delay_fixed": False}
 DAC_KEYS = ("base_fingers",)
-STAGE_KEYS = ("count", "switch_w", "reset_pmos_w", "restore_pmos_w", "restore_nmos_w", "output_pmos_w", "output_nmos_w")
+MIRROR_KEYS = ("bias_cap_fingers", "bias_cap_finger_w", "bias_cap_l")
+STAGE_KEYS = ("count", "starve_fingers", "switch_w", "reset_pmos_w", "restore_pmos_w", "restore_nmos_w", "output_pmos_w", "output_nmos_w")
 
 
 def line_sizes(sizes, kind):
@@ -34,6 +35,7 @@ def line_sizes(sizes, kind):
     own = sizes.get(kind, {})
     dac["unit_fingers"] = own.get("unit_fingers", 1)
     dac.update({key: own[key] for key in DAC_KEYS if key in own})
+    mirror.update({key: own[key] for key in MIRROR_KEYS if key in own})
     stage.update({key: own[key] for key in STAGE_KEYS if key in own})
     if dac["base_fingers"] % 2:
         raise ValueError(f"{kind}: base of {dac['base_fingers']} fingers does not split in two halves")
@@ -82,6 +84,12 @@ def devices(sizes, kind="delay_line"):
         Mos("MMNP", "nmos", mirror["pull_w"], short, "vn", "pd", "vss", "vss"),
         Mos("MMOFF", "nmos", dac["pd_switch_w"], short, "vp", "pdb", "ndac", "vss"),
     ]
+
+    # Gate capacitor on the starve bias, so that one stage's edge does not move the next stage's current
+    cap_fingers = mirror.get("bias_cap_fingers", 0)
+    if cap_fingers:
+        cap_w = mirror["bias_cap_finger_w"] * cap_fingers
+        mirror_n.append(Mos("MMVC", "nmos", cap_w, mirror["bias_cap_l"], "vss", "vn", "vss", "vss", ng=cap_fingers))
 
     # Edge stages; the fixed line brings out every stage
     stage_sizes = {"starve_fingers": stage["starve_fingers"], "starve_finger_w": nmos_w, "starve_l": nmos_l,

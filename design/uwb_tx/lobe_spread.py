@@ -20,6 +20,8 @@ import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from cunning import kit
+
 CELLS = ("xbi", "xdl4", "xdl5", "xeb", "xgn", "xgp")
 # pulse_gen's own nets, by the cell that drives them
 TOP_NETS = {"a4": "xdl4", "a5": "xdl5", "e4": "xeb", "lp": "xgp", "ln": "xgn",
@@ -88,7 +90,7 @@ def run_one(sample, lines, group, seed, work):
                     for l in run.splitlines()) + "\n"
     (folder / "run.sp").write_text(run)
     (folder / "cells.spice").write_text(netlist_for(lines, group))
-    init = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    init = kit.pdk_root() / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
     shutil.copy(init, folder / ".spiceinit")
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env, capture_output=True, check=True)

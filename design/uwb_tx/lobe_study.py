@@ -15,6 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
+from cunning import kit
 from cunning.analysis import delay
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -180,7 +181,7 @@ def candidate_deck(name, condition, current, codes, copies=1, seed=None, history
 def simulate(folder, text):
     """Run one deck on one thread in its own folder and return the folder."""
     folder.mkdir(parents=True, exist_ok=True)
-    init = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    init = kit.pdk_root() / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
     if not init.exists():
         raise StudyError(f"kit file missing: {init}")
     shutil.copy(init, folder / ".spiceinit")

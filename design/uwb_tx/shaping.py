@@ -13,6 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
+from cunning import kit
 from cunning.analysis import delay, spectrum
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -122,7 +123,7 @@ def run_deck(folder, name, text):
     if deck.exists() and deck.read_text() == text and (folder / "done").exists():
         return folder
     (folder / "done").unlink(missing_ok=True)
-    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    osdi = kit.pdk_root() / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
     (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=osdi))
     (folder / f"{name}.sp").write_text(text)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
@@ -625,8 +626,8 @@ def write_report(results, tuned):
     (ROOT / "doc" / "pulse_shaping_runs.rst").write_text("\n".join(lines))
 
 
-def plot(mode, network, corner="mos_tt"):
-    """Plot the quintuplet lines of one candidate against the mask."""
+def plot(mode, network, corner="mos_tt", path=ROOT / "doc" / "pulse_shaping_psd.png"):
+    """Plot the quintuplet lines of one candidate against the mask and the margin the rows ask for."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as pyplot
@@ -635,18 +636,28 @@ def plot(mode, network, corner="mos_tt"):
     frequencies, power = np.load(folder / "lines.npy")
     figure, axes = pyplot.subplots(figsize=(7, 3.6))
     axes.plot(frequencies / 1e9, power, ".", markersize=1.5, label="PSD lines")
-    edges = [(low, high, level) for low, high, level in spectrum.MASK]
-    for low, high, level in edges:
-        axes.plot([low, high], [level, level], color="red", linewidth=1.2)
-    axes.set_xlim(0, 12)
+
+    # Draw the mask and its back-off, named once in the legend, each segment marked with its level
+    shown_ghz = 12.0
+    backoff = spectrum.MASK_BACKOFF_DB
+    for index, (low, high, level) in enumerate(spectrum.MASK):
+        first = index == 0
+        axes.plot([low, high], [level, level], color="red", linewidth=1.2,
+                  label="FCC indoor mask" if first else None)
+        axes.plot([low, high], [level - backoff, level - backoff], color="red", linewidth=0.6, linestyle="--",
+                  label=f"mask less {backoff:g} dB" if first else None)
+        if low < shown_ghz:
+            axes.annotate(f"{level:g}", ((low + min(high, shown_ghz)) / 2, level), xytext=(0, 2),
+                          textcoords="offset points", ha="center", va="bottom", fontsize=7, color="red")
+    axes.set_xlim(0, shown_ghz)
     axes.set_ylim(-110, -30)
     axes.set_xlabel("Frequency (GHz)")
     axes.set_ylabel("PSD (dBm/MHz)")
     axes.set_title(f"Quintuplet at {corner}, {mode} drive, L_bw {NETWORKS[network] * 1e9:g} nH")
+    axes.legend(loc="lower right", fontsize=7)
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
-    figure.savefig(ROOT / "doc" / "pulse_shaping_psd.png", dpi=110,
-                   metadata={"Software": "design/uwb_tx/shaping.py (make shaping)"})
+    figure.savefig(path, dpi=110, metadata={"Software": "design/uwb_tx/shaping.py (make shaping)"})
 
 
 def main(argv=None):

@@ -13,6 +13,8 @@ import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from cunning import kit
+
 VDD = 1.2
 SUPPLIES = (1.14, 1.26)
 CORNERS = {"mos_tt": 27, "mos_ss": 85, "mos_ff": -20}
@@ -47,11 +49,13 @@ SHORT_L = 0.13
 LOGIC = {"pmos_w": 0.6, "nmos_w": 0.3}
 REFERENCE_FINGERS = 16
 
-# Cells of the pulse generator and the fixed delays. The delay_fixed table comes from runs of the
-# extracted cell at mos_tt that brought T near 250 ps; the pulse generator's tables come from the
-# lobe study (design/uwb_tx/lobe_study.py, doc/pulse_gen.rst). No sweep here solves them.
+# Cells of the pulse generator and the fixed delays. The delay_fixed table comes from fixed-bench
+# runs of the extracted cell at the three corners that put T and 2T near 245 and 490 ps after the
+# trim; the pulse generator's tables come from the lobe study (design/uwb_tx/lobe_study.py,
+# doc/pulse_gen.rst). No sweep here solves them.
 PULSE_TABLES = {
-    "delay_fixed": {"base_fingers": 80, "count": 2, "restore_pmos_w": 4.0, "restore_nmos_w": 2.0},
+    "delay_fixed": {"base_fingers": 68, "count": 2, "starve_fingers": [4, 5], "restore_pmos_w": 5.0, "restore_nmos_w": 2.5,
+                    "bias_cap_fingers": 10, "bias_cap_finger_w": 2.0, "bias_cap_l": 6.0},
     "lobe_gate": {"finger_w": 2.5, "buffer_nmos_w": [2.5, 6.0], "buffer_pmos_w": [5.0, 12.0],
                   "ramp_nmos_w": 6.5, "ramp_nmos_l": 0.5, "ramp_pmos_w": 1.0, "base_cap_w": 0.3,
                   "unit_cap_w": 1.4, "cap_l": 0.3, "code_nmos_w": 0.5, "code_pmos_w": 0.3,
@@ -173,7 +177,7 @@ def simulate(text, names, workdir):
     """Run one deck in its own folder and read back every named value."""
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / "sweep.sp").write_text(text)
-    init = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    init = kit.pdk_root() / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
     if not init.exists():
         raise SizingError(f"kit file missing: {init}")
     shutil.copy(init, workdir / ".spiceinit")

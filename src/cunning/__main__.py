@@ -1,4 +1,4 @@
-"""python -m cunning: the command line of the primitives"""
+"""Command-line entry"""
 
 import sys
 

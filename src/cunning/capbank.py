@@ -1,5 +1,6 @@
-"""Bank of unit MIM capacitors, each with a top plate of its own and one shared bottom plate"""
+"""Bank of unit MIM capacitors"""
 
+import math
 import re
 
 from . import kit
@@ -23,7 +24,13 @@ def parse_unit(text):
     if not match:
         raise DeviceError(f"unit {text!r} is not of the form WxL in um, such as 20x20")
     w, l = float(match.group(1)), float(match.group(2))
+    if not (math.isfinite(w) and math.isfinite(l)):
+        raise DeviceError(f"unit {text!r} is not a finite size")
     smallest, largest = kit.rule("cmim_minLW"), kit.rule("Mim_g")
+
+    # Check the area first, because a huge side would fail the grid check instead
+    if w * l > largest + 1e-9:
+        raise DeviceError(f"unit area {w * l:g} um2 is over the kit's largest MIM, {largest:g} um2")
     for value, what in ((w, "width"), (l, "length")):
         try:
             kit.um(value)
@@ -31,8 +38,6 @@ def parse_unit(text):
             raise DeviceError(f"unit {what} {value} um is off the 5 nm grid") from None
         if value < smallest - 1e-9:
             raise DeviceError(f"unit {what} {value} um is under the kit minimum {smallest} um")
-    if w * l > largest + 1e-9:
-        raise DeviceError(f"unit area {w * l:g} um2 is over the kit's largest MIM, {largest:g} um2")
     return w, l
 
 

@@ -1,15 +1,8 @@
-"""Command line of the primitives: python -m cunning mirror | pair | idac | capbank
-
-Arguments are checked before anything is drawn, and a bad one stops the command with one line
-on standard error and exit code 2. The cell is drawn by KLayout (cunning/generate.py) into
-temporary files; KLayout's own printing goes to standard error, and the GDS and the SPICE are
-copied out only when generation and the contact check succeeded (exit code 1 otherwise).
-The GDS goes to -o PATH, else to standard output when that is redirected, else to build/.
-The SPICE goes to --spice PATH, else beside the GDS, else to build/.
-"""
+"""Primitive command line"""
 
 import argparse
 import json
+import math
 import os
 import shutil
 import subprocess
@@ -20,6 +13,7 @@ from pathlib import Path
 from . import capbank, devices, kit, primitives
 from .devices import DeviceError
 
+PROGRAM = "cunning"
 GENERATOR = Path(__file__).resolve().parent / "generate.py"
 RINGS = ("ptap", "ntap")
 KIND = {"ptap": "nmos", "ntap": "pmos"}
@@ -41,6 +35,8 @@ def number(text):
         value = float(text)
     except ValueError:
         raise argparse.ArgumentTypeError(f"{text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"{text!r} is not a finite number")
     if not value > 0:
         raise argparse.ArgumentTypeError(f"{text!r} is not a positive length in um")
     return value
@@ -54,16 +50,25 @@ def whole(text):
 
 
 def parser():
-    top = Parser(prog="python -m cunning", description="Draw a layout primitive for IHP SG13G2 as GDS and a SPICE subcircuit.")
+    top = Parser(
+        prog=PROGRAM,
+        description="Draw a layout primitive for IHP SG13G2 as GDS and a SPICE subcircuit.",
+        epilog="Every argument is checked before anything is drawn, and a bad one gives one line on standard error "
+               "and exit code 2. KLayout draws the cell into a temporary folder and prints to standard error. "
+               "The GDS and the SPICE are written out only when drawing and the contact check succeeded, "
+               "else the exit code is 1 and no file is left. Missing folders of -o and --spice are created.",
+    )
     commands = top.add_subparsers(dest="command", required=True, parser_class=Parser)
 
     def outputs(sub):
-        sub.add_argument("-o", dest="output", metavar="PATH", help="GDS file (default: standard output when redirected, else build/NAME.gds)")
+        sub.add_argument("-o", dest="output", metavar="PATH",
+                         help="GDS file, its folder created when missing (default: standard output when redirected, else build/NAME.gds)")
         sub.add_argument("--spice", metavar="PATH", help="SPICE subcircuit file (default: beside the GDS, or build/NAME.spice)")
         sub.add_argument("--name", help="cell name (default from the arguments, such as mirror_1x4)")
 
     sub = commands.add_parser("mirror", help="current mirror of unit devices in a pattern, in a tap ring")
-    sub.add_argument("--ratio", required=True, help="input units to output units, such as 1:4")
+    sub.add_argument("--ratio", required=True,
+                     help=f"input units to output units, such as 1:4, each side 1 to {primitives.RATIO_UNITS}")
     sub.add_argument("--w", type=number, required=True, help="width of one unit device, um")
     sub.add_argument("--l", type=number, required=True, help="length, um")
     sub.add_argument("--pattern", default="ABBA", help="ABBA, BAAB, ABAB or AB (A input, B output)")
@@ -95,6 +100,14 @@ def parser():
     return top
 
 
+def check_largest(kind, w, l):
+    """Refuse a width or length over the kit's largest, ahead of the grid check that huge values would fail."""
+    for value, what, rule in ((w, "width", f"{kind}_maxW"), (l, "length", f"{kind}_maxL")):
+        largest = kit.rule(rule)
+        if value > largest + 1e-9:
+            raise DeviceError(f"{kind} {what} {value:g} um is over the kit maximum {largest:g} um")
+
+
 def size_name(value):
     return f"{value:g}".replace(".", "p")
 
@@ -105,6 +118,7 @@ def checked_spec(args):
     if args.command in ("mirror", "pair"):
         if args.ring not in RINGS:
             raise DeviceError(f"unknown ring {args.ring!r}; known: {', '.join(RINGS)}")
+        check_largest(KIND[args.ring], args.w, args.l)
         devices.check_size(KIND[args.ring], args.w, args.l)
         spec.update(ring=args.ring, w=args.w, l=args.l, dummies=args.dummies)
     if args.command == "mirror":
@@ -116,8 +130,9 @@ def checked_spec(args):
         spec.update(fingers=args.fingers, centroid=args.centroid, name=f"pair_w{size_name(args.w)}_f{args.fingers}")
     elif args.command == "idac":
         primitives.dac_order(args.bits)
-        devices.check_size("nmos", args.unit_w, args.unit_l)
-        devices.check_size("nmos", args.switch_w, args.switch_l)
+        for w, l in ((args.unit_w, args.unit_l), (args.switch_w, args.switch_l)):
+            check_largest("nmos", w, l)
+            devices.check_size("nmos", w, l)
         spec.update(bits=args.bits, unit_w=args.unit_w, unit_l=args.unit_l, switch_w=args.switch_w,
                     switch_l=args.switch_l, name=f"idac_{args.bits}b")
     elif args.command == "capbank":
@@ -148,6 +163,48 @@ def destinations(args, name):
     return gds, netlist
 
 
+def missing_folders(folder):
+    """Folders from the outermost missing one down to folder."""
+    missing = []
+    while not folder.exists() and folder != folder.parent:
+        missing.append(folder)
+        folder = folder.parent
+    return missing[::-1]
+
+
+def write_out(pairs):
+    """Copy each source beside its target under a temporary name, then rename all; on failure leave nothing."""
+    pairs = [(source, target) for source, target in pairs if target is not None]
+    made_folders, staged, placed = [], [], []
+    try:
+        # Stage every file beside its target
+        for source, target in pairs:
+            if target.is_dir():
+                raise IsADirectoryError(f"{target} is a folder, not a file")
+            made_folders += missing_folders(target.parent)
+            target.parent.mkdir(parents=True, exist_ok=True)
+            handle, name = tempfile.mkstemp(prefix=f".{target.name}.", suffix=".part", dir=target.parent)
+            os.close(handle)
+            staged.append((Path(name), target))
+            shutil.copyfile(source, name)
+
+        # Rename only when every file is staged
+        for partial, target in staged:
+            partial.replace(target)
+            placed.append(target)
+    except OSError:
+        for partial, _ in staged:
+            partial.unlink(missing_ok=True)
+        for target in placed:
+            target.unlink(missing_ok=True)
+        for folder in reversed(made_folders):
+            try:
+                folder.rmdir()
+            except OSError:
+                pass
+        raise
+
+
 def generate(spec, gds, netlist):
     """Draw in a temporary folder, then copy out; nothing is written on failure."""
     klayout = shutil.which("klayout")
@@ -163,13 +220,7 @@ def generate(spec, gds, netlist):
         made = folder / "cell.gds", folder / "cell.spice"
         if result.returncode != 0 or not all(path.is_file() and path.stat().st_size for path in made):
             raise RuntimeError(f"KLayout did not draw {spec['name']} (exit {result.returncode}); see its lines above")
-        for source, target in ((made[1], netlist), (made[0], gds)):
-            if target is None:
-                continue
-            target.parent.mkdir(parents=True, exist_ok=True)
-            partial = target.with_name(target.name + ".part")
-            shutil.copyfile(source, partial)
-            partial.replace(target)
+        write_out([(made[0], gds), (made[1], netlist)])
         if gds is None:
             sys.stdout.buffer.write(made[0].read_bytes())
             sys.stdout.flush()
@@ -181,12 +232,12 @@ def main(argv=None):
         spec = checked_spec(args)
         gds, netlist = destinations(args, spec["name"])
     except (BadInput, DeviceError, kit.KitError) as error:
-        print(f"python -m cunning: error: {error}", file=sys.stderr)
+        print(f"{PROGRAM}: error: {error}", file=sys.stderr)
         return 2
     try:
         generate(spec, gds, netlist)
     except (RuntimeError, OSError) as error:
-        print(f"python -m cunning: error: {error}", file=sys.stderr)
+        print(f"{PROGRAM}: error: {error}", file=sys.stderr)
         return 1
     print(f"{spec['name']}: GDS to {gds if gds else 'standard output'}, SPICE to {netlist}", file=sys.stderr)
     return 0

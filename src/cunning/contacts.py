@@ -1,4 +1,4 @@
-"""Contact check of a drawn cell: the kit's PCells draw some sizes without contacts and go on"""
+"""Contact check of drawn cells"""
 
 from . import kit
 
@@ -21,6 +21,7 @@ def contact_columns(cell, layer):
     return columns
 
 
+# Check every drawn device, because the kit's PCells draw some sizes without contacts and report nothing
 def check_contacts(layout, top):
     """Every transistor has a contact column on each source and drain strip; every MIM has Vmim."""
     cont = layout.layer(*kit.layer("Cont"))

@@ -1,11 +1,6 @@
-"""Draw one primitive; runs inside klayout -zz -r with -rd spec=JSON -rd gds=PATH -rd spice=PATH.
+"""Primitive drawing in KLayout"""
 
-The command line (cunning.cli) checks the arguments first and writes the JSON. This script
-draws the cell, checks that every device has its contacts, and writes the GDS and the SPICE
-subcircuit to the paths given, which the command line copies out only on success.
-"""
-
-# Read the -rd values before the imports
+# Read the -rd values spec, gds and spice before the imports
 OUTPUTS = {name: globals().get(name) for name in ("spec", "gds", "spice")}
 
 import json

@@ -8,6 +8,7 @@ from pathlib import Path
 
 KIT = "ihp-sg13g2"
 DBU = 0.001
+DEFAULT_PDK_ROOT = "/opt/pdk"
 
 
 class KitError(RuntimeError):
@@ -15,7 +16,7 @@ class KitError(RuntimeError):
 
 
 def pdk_root():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    return Path(os.environ.get("PDK_ROOT", DEFAULT_PDK_ROOT))
 
 
 def kit_path(*parts):

@@ -1,4 +1,4 @@
-"""Rows of devices in tap rings, joined by routing channels"""
+"""Device rows, tap rings and routing channels"""
 
 from dataclasses import dataclass
 

@@ -1,10 +1,11 @@
-"""Device lists of the mirror, the differential pair, the current DAC and the edge stages"""
+"""Device lists of the primitives"""
 
 import re
 
 from .devices import DeviceError, Mos
 
 PATTERNS = {"ABBA", "AB", "ABAB", "BAAB"}
+RATIO_UNITS = 16
 PAIR_FINGERS = 32
 DAC_BITS = 6
 
@@ -13,7 +14,10 @@ def parse_ratio(text):
     match = re.fullmatch(r"(\d+):(\d+)", text or "")
     if not match or int(match.group(1)) < 1 or int(match.group(2)) < 1:
         raise DeviceError(f"ratio {text!r} is not of the form N:M with whole numbers of at least 1")
-    return int(match.group(1)), int(match.group(2))
+    a_units, b_units = int(match.group(1)), int(match.group(2))
+    if max(a_units, b_units) > RATIO_UNITS:
+        raise DeviceError(f"ratio {text} has a side out of range 1 to {RATIO_UNITS}")
+    return a_units, b_units
 
 
 def mirror_order(ratio, pattern):
@@ -143,8 +147,8 @@ def edge_stages(prefix, count, sizes, nets, net_prefix=None):
     Each stage holds its output low until the rising input edge discharges y through the switch
     and the starve device on nets['bias']; the falling input edge resets y through the PMOS.
     nets maps 'in', 'out', 'bias', 'high' and 'low', and may map 'taps' to {stage index: net} to name
-    the outputs of inner stages. sizes maps 'starve_fingers', 'starve_finger_w', 'starve_l',
-    'switch_w', 'reset_w', 'restore_p', 'restore_n' and 'short_l'. Inner nets are named y0, s0, x1
+    the outputs of inner stages. sizes maps 'starve_fingers' (one count, or one for each stage),
+    'starve_finger_w', 'starve_l', 'switch_w', 'reset_w', 'restore_p', 'restore_n' and 'short_l'. Inner nets are named y0, s0, x1
     and so on after net_prefix, which defaults to the lower-case device prefix.
     """
     inner = prefix.lower() if net_prefix is None else net_prefix
@@ -152,13 +156,18 @@ def edge_stages(prefix, count, sizes, nets, net_prefix=None):
         raise DeviceError(f"stage count {count} must be at least 1")
     high, low, short = nets["high"], nets["low"], sizes["short_l"]
     fingers = sizes["starve_fingers"]
+    if isinstance(fingers, int):
+        fingers = [fingers] * count
+    if len(fingers) != count:
+        raise DeviceError(f"{len(fingers)} starve finger counts for {count} stages")
     nmos, pmos = [], []
     node = nets["in"]
     for k in range(count):
         y, s = f"{inner}y{k}", f"{inner}s{k}"
         out = nets["out"] if k == count - 1 else nets.get("taps", {}).get(k, f"{inner}x{k + 1}")
         nmos += [
-            Mos(f"{prefix}ST{k}", "nmos", sizes["starve_finger_w"] * fingers, sizes["starve_l"], s, nets["bias"], low, low, ng=fingers),
+            Mos(f"{prefix}ST{k}", "nmos", sizes["starve_finger_w"] * fingers[k], sizes["starve_l"], s, nets["bias"], low, low,
+                ng=fingers[k]),
             Mos(f"{prefix}SW{k}", "nmos", sizes["switch_w"], short, y, node, s, low),
             Mos(f"{prefix}RN{k}", "nmos", sizes["restore_n"], short, out, y, low, low),
         ]

@@ -1,1 +1,1 @@
-"""Measurements on simulation waveforms."""
+"""Measurements on simulation waveforms"""

@@ -268,6 +268,12 @@ def measure(code_blocks, history_block, target, nominal, trials, chosen, vdd):
     except WaveError as error:
         raise WaveError(f"history: {error}") from None
     history_notes = [] if math.isfinite(rest) else ["note: history: the edge from rest does not rise within the strobe"]
+    gap_notes = [[] if math.isfinite(value) or not math.isfinite(rest) else
+                 [f"note: history: the edge {gap:g} ns after the one before does not rise within the strobe"]
+                 for gap, value in zip(HISTORY_GAPS_NS, history)]
+
+    # Blank the greatest history on any missing edge, because max() passes over a nan
+    worst = math.nan if any(math.isnan(value) for value in history) else max(abs(value) for value in history)
     reset_notes = [] if math.isfinite(reset) else ["note: history: v(out) is not reset before the next strobe"]
 
     code_notes = trim_notes + missing
@@ -286,10 +292,10 @@ def measure(code_blocks, history_block, target, nominal, trials, chosen, vdd):
         ("max_step_ps", *given(np.max(every), code_notes)),
         ("span_ps", *given(rise[CODES - 1] - rise[0], code_notes)),
         ("mid_ps", *given(rise[MID_CODE], code_notes)),
-        ("history_ps", *given(max(abs(value) for value in history), trim_notes + history_notes)),
+        ("history_ps", *given(worst, trim_notes + history_notes + [note for notes in gap_notes for note in notes])),
     ]
-    for gap, value in zip(HISTORY_GAPS_NS, history):
-        rows.append((f"history_{gap:g}_ps", *given(value, trim_notes + history_notes)))
+    for gap, value, notes in zip(HISTORY_GAPS_NS, history, gap_notes):
+        rows.append((f"history_{gap:g}_ps", *given(value, trim_notes + history_notes + notes)))
     rows.append(("reset_ps", reset, reset_notes))
     return [(name, float(value), notes) for name, value, notes in rows]
 

@@ -14,6 +14,7 @@ from cunning.layout import MARKER_LAYER, MARKER_PREFIX
 
 KINDS = ("ptap", "ntap")
 KEYS = {"cell": str, "name": str, "ring": str, "gates": int}
+BARE_KEYS = {"cell": str, "reason": str}
 SIDES = ("left", "bottom", "right", "top")
 
 # Every GDS stream opens with a HEADER record: length 6, record type 0, data type 2
@@ -32,8 +33,33 @@ class Group:
     gates: int
 
 
+def check_entry(entry, keys, where):
+    if not isinstance(entry, dict):
+        raise RingError(f"{where}: not a table")
+    unknown = sorted(set(entry) - set(keys))
+    if unknown:
+        raise RingError(f"{where}: unknown key {', '.join(unknown)}")
+    missing = [key for key in keys if key not in entry]
+    if missing:
+        raise RingError(f"{where}: missing key {', '.join(missing)}")
+    for key, kind in keys.items():
+        value = entry[key]
+        if kind is int and (isinstance(value, bool) or not isinstance(value, int) or value < 1):
+            raise RingError(f"{where}: {key} = {value!r} is not a whole number of at least 1")
+        if kind is str and (not isinstance(value, str) or not value.strip()):
+            raise RingError(f"{where}: {key} = {value!r} is not a name")
+
+
 def read_groups(path):
     """Return the [[group]] entries of a rings table, in file order."""
+    return read_table(path)[0]
+
+
+def read_table(path):
+    """Return the [[group]] entries of a rings table and its cells listed with no group.
+
+    The cells come as a map from name to the reason given in their [[no_group]] entry.
+    """
     path = Path(path)
     try:
         text = path.read_text()
@@ -47,29 +73,19 @@ def read_groups(path):
         raise RingError(f"{path}: not valid TOML ({error})") from None
 
     # Check the keys of the table and of each group
-    unknown = sorted(set(table) - {"group"})
+    unknown = sorted(set(table) - {"group", "no_group"})
     if unknown:
         raise RingError(f"{path}: unknown key {', '.join(unknown)}")
-    entries = table.get("group")
-    if not isinstance(entries, list) or not entries:
-        raise RingError(f"{path}: no [[group]] entries")
+    entries, bare_entries = table.get("group", []), table.get("no_group", [])
+    for key, value in (("group", entries), ("no_group", bare_entries)):
+        if not isinstance(value, list):
+            raise RingError(f"{path}: {key} is not an array of tables")
+    if not entries + bare_entries:
+        raise RingError(f"{path}: no [[group]] or [[no_group]] entries")
     groups = []
     for number, entry in enumerate(entries, 1):
         where = f"{path}: group {number}"
-        if not isinstance(entry, dict):
-            raise RingError(f"{where}: not a table")
-        unknown = sorted(set(entry) - set(KEYS))
-        if unknown:
-            raise RingError(f"{where}: unknown key {', '.join(unknown)}")
-        missing = [key for key in KEYS if key not in entry]
-        if missing:
-            raise RingError(f"{where}: missing key {', '.join(missing)}")
-        for key, kind in KEYS.items():
-            value = entry[key]
-            if kind is int and (isinstance(value, bool) or not isinstance(value, int) or value < 1):
-                raise RingError(f"{where}: {key} = {value!r} is not a whole number of at least 1")
-            if kind is str and (not isinstance(value, str) or not value.strip()):
-                raise RingError(f"{where}: {key} = {value!r} is not a name")
+        check_entry(entry, KEYS, where)
         if entry["ring"] not in KINDS:
             raise RingError(f"{where}: ring = {entry['ring']!r}, not one of {', '.join(KINDS)}")
         groups.append(Group(**entry))
@@ -81,7 +97,18 @@ def read_groups(path):
         if key in seen:
             raise RingError(f"{path}: group {group.name} of {group.cell} listed twice")
         seen.add(key)
-    return groups
+
+    # Read the cells without a group, each listed once and never with groups
+    bare = {}
+    for number, entry in enumerate(bare_entries, 1):
+        check_entry(entry, BARE_KEYS, f"{path}: no_group {number}")
+        cell = entry["cell"]
+        if cell in bare:
+            raise RingError(f"{path}: cell {cell} listed twice with no group")
+        if any(group.cell == cell for group in groups):
+            raise RingError(f"{path}: cell {cell} listed both with groups and with no group")
+        bare[cell] = entry["reason"].strip()
+    return groups, bare
 
 
 def read_layout(path):
@@ -226,50 +253,95 @@ def judge(group, shapes):
     return True, f"closed {group.ring} ring, {count} gates inside"
 
 
+def judge_cell(cell, groups, shapes, reason):
+    """Judge what the table leaves out of one cell and return a list of (passed, line, is_group).
+
+    Every group marked in a checked cell must be listed in the table. A cell with no marked group
+    must be listed under [[no_group]] with its reason, and it passes only when it holds no
+    transistor channel either. The cells checked are the one named by --cell or, without it,
+    every cell of the table and every top cell of the GDS.
+    """
+    results = []
+    listed = {group.name for group in groups}
+    for name in sorted(set(shapes.markers) - listed):
+        results.append((False, f"{cell}: group {name} marked in the GDS but not in the table", True))
+    if groups or shapes.markers:
+        return results
+    if reason is None:
+        return [(False, f"{cell}: no group marked in the GDS or listed in the table", False)]
+    count = shapes.channels.count()
+    if count:
+        return [(False, f"{cell}: {count} gates, but listed with no group ({reason})", False)]
+    return [(True, f"{cell}: no group, as listed ({reason})", False)]
+
+
+def summary(failed_groups, total_groups, failed_cells):
+    noun = "group" if total_groups == 1 else "groups"
+    if not failed_groups and not failed_cells:
+        if not total_groups:
+            return "rings: no group, as listed"
+        return f"rings: {total_groups} {noun}, all closed"
+    parts = []
+    if failed_groups:
+        parts.append(f"{failed_groups} of {total_groups} {noun}")
+    if failed_cells:
+        parts.append(f"{failed_cells} cell" + ("s" if failed_cells > 1 else ""))
+    return "rings: FAIL, " + " and ".join(parts)
+
+
 def main(argv=None):
+    rules = [textwrap.dedent(function.__doc__.split("\n\n", 1)[1]) for function in (judge, judge_cell)]
     parser = argparse.ArgumentParser(
         prog="python -m cunning.analysis.rings",
-        description="Check that every listed device group has a closed tap ring of its kind around it.",
-        epilog=textwrap.dedent(judge.__doc__.split("\n\n", 1)[1]),
+        description="Check that every device group has a closed tap ring of its kind around it.",
+        epilog="\n".join(rules),
         formatter_class=argparse.RawDescriptionHelpFormatter,
     )
     parser.add_argument("gds", help="layout to check")
-    parser.add_argument("rings", help="rings table with one [[group]] per device group")
-    parser.add_argument("--cell", help="check only the groups of this cell")
+    parser.add_argument("rings", help="rings table of [[group]] and [[no_group]] entries")
+    parser.add_argument("--cell", help="check only this cell")
     arguments = parser.parse_args(argv)
 
     try:
         # Read the groups and the layout
-        groups = read_groups(arguments.rings)
-        if arguments.cell is not None:
-            groups = [group for group in groups if group.cell == arguments.cell]
-            if not groups:
-                raise RingError(f"{arguments.rings}: no group of cell {arguments.cell}")
+        groups, bare = read_table(arguments.rings)
         layout = read_layout(arguments.gds)
+        if arguments.cell is not None:
+            names = [arguments.cell]
+        else:
+            names = list(dict.fromkeys([group.cell for group in groups] + list(bare)))
+            tops = [layout.cell(index).name for index in layout.each_top_cell()]
+            names += [name for name in tops if name not in names]
         cells = {}
-        for group in groups:
-            if group.cell not in cells:
-                cell = layout.cell(group.cell)
-                if cell is None:
-                    raise RingError(f"{arguments.gds}: no cell {group.cell}")
-                cells[group.cell] = CellShapes(layout, cell)
+        for name in names:
+            cell = layout.cell(name)
+            if cell is None:
+                raise RingError(f"{arguments.gds}: no cell {name}")
+            cells[name] = CellShapes(layout, cell)
+        groups = [group for group in groups if group.cell in cells]
     except (RingError, kit.KitError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
 
-    # Judge each group
-    failed = 0
+    # Judge each listed group
+    failed_groups, total_groups, failed_cells = 0, len(groups), 0
     for group in groups:
         passed, message = judge(group, cells[group.cell])
         where = group.cell if message.startswith("group ") else f"{group.cell} {group.name}"
         print(f"{where}: {message}")
-        failed += not passed
-    noun = "group" if len(groups) == 1 else "groups"
-    if failed:
-        print(f"rings: FAIL, {failed} of {len(groups)} {noun}")
-        return 1
-    print(f"rings: {len(groups)} {noun}, all closed")
-    return 0
+        failed_groups += not passed
+
+    # Judge what the table leaves out of each cell
+    for name, shapes in cells.items():
+        own = [group for group in groups if group.cell == name]
+        for passed, line, is_group in judge_cell(name, own, shapes, bare.get(name)):
+            print(line)
+            total_groups += is_group
+            failed_groups += is_group and not passed
+            failed_cells += not is_group and not passed
+
+    print(summary(failed_groups, total_groups, failed_cells))
+    return 1 if failed_groups or failed_cells else 0
 
 
 if __name__ == "__main__":

@@ -32,6 +32,9 @@ vln3 ln3 0 pwl(0 0 923p 0 963p 1.2 1021p 1.2 1061p 0)
 vgp gp 0 pwl(0 1.2 350p 1.2 380p 0 447.4p 0 477.4p 1.2)
 vgn gn 0 pwl(0 0 467p 0 497p 1.2 559.9p 1.2 589.9p 0)
 
+* Delay target of the benches' trim step
+.include $ROOT/design/uwb_tx/target.spice
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -57,7 +60,7 @@ if copies = 0
   * Write the trim as the bench logs it; rung 9 is 0.72 % slow
   let low = 0.7142857
   let rung = 0.0307220
-  let target = 296.28e-12
+  let target = delay_target
   echo "ladder $&low $&rung"
   echo "target $&target"
   let delay = 296.36e-12
