@@ -1,5 +1,6 @@
-"""Transistors from the kit's PCells"""
+"""Transistors and resistors from the kit's PCells"""
 
+import math
 from dataclasses import dataclass, field
 
 from . import kit
@@ -22,6 +23,22 @@ GATE_BAR = (150, 500)
 GATE_U = 350
 GATE_PAD = 155
 NEXT_DEVICE = 330
+
+# Resistors by kind, and the kit's rules that bound their sizes
+RESISTORS = {"rppd": "rppd"}
+RESISTOR_LIMITS = {"rppd": {"w": ("rppd_minW", "rppd_maxW"), "l": ("rppd_minL", "rppd_maxL")}}
+SI_TO_UM = {"m": 1e3, "u": 1.0, "n": 1e-3}
+
+# Offsets of the kit's rppd PCell from either end of its body, in nm: the GatPoly head that holds
+# the contact bar, and its Metal1 pad, inset from the body's sides
+RES_HEAD = 430
+RES_PAD = (130, 430)
+RES_PAD_INSET = 20
+
+# Resistor row: a gap between bodies clear of the SalBlock spacing, whose middle holds a riser
+RES_GAP = 1000
+RES_PIN_U = (RES_PAD[0] + RES_PAD[1]) // 2 - RES_HEAD
+RES_WIRE = 200
 
 
 class DeviceError(ValueError):
@@ -65,6 +82,9 @@ class Mos:
     def nets(self):
         return {"d": self.d, "g": self.g, "s": self.s}
 
+    def terminals(self):
+        return [self.d, self.g, self.s, self.b]
+
     def spice(self):
         return f"X{self.name} {self.d} {self.g} {self.s} {self.b} {self.model} w={self.w:g}u l={self.l:g}u ng={self.ng}"
 
@@ -89,6 +109,95 @@ def check_size(kind, w, l, ng=1):
         raise DeviceError(f"{kind} length {l} um is under the kit minimum {minimum_l} um")
     if w < 0.3 and round(w * 1000) % 10:
         raise DeviceError(f"{kind} finger width {w} um under 0.3 um is not a multiple of 10 nm; the PCell draws no contacts")
+
+
+@dataclass
+class Res:
+    """One resistor segment of a cell, kit PCell rppd with no bends, between nets a and b over body.
+
+    Once laid out, front and back name the nets at the end toward the channel and at the far end.
+    """
+
+    name: str
+    w: float
+    l: float
+    a: str
+    b: str
+    body: str
+    kind: str = "rppd"
+    x0: int = 0
+    front: str = ""
+    back: str = ""
+
+    @property
+    def model(self):
+        return RESISTORS[self.kind]
+
+    @property
+    def w_nm(self):
+        return kit.um(self.w)
+
+    @property
+    def l_nm(self):
+        return kit.um(self.l)
+
+    @property
+    def depth(self):
+        """Reach of the body and both heads away from the channel."""
+        return self.l_nm + 2 * RES_HEAD
+
+    @property
+    def body_x(self):
+        return self.x0 + RES_GAP // 2
+
+    @property
+    def riser_x(self):
+        """Middle of the gap to the right of the body."""
+        return self.x0 + self.w_nm + RES_GAP
+
+    def nets(self):
+        return {"a": self.a, "b": self.b}
+
+    def terminals(self):
+        return [self.a, self.b, self.body]
+
+    def spice(self):
+        return f"X{self.name} {self.a} {self.b} {self.body} {self.model} w={self.w:g}u l={self.l:g}u"
+
+
+def kit_length(name):
+    """A length of the kit's technology file in um, such as '0.50u' or '1m'."""
+    if name not in kit.rules():
+        raise kit.KitError(f"rule {name} not in the kit's technology file")
+    text = str(kit.rules()[name]).strip()
+    scale = SI_TO_UM.get(text[-1:], None)
+    try:
+        return float(text[:-1]) * scale if scale else float(text)
+    except ValueError:
+        raise kit.KitError(f"rule {name} has the value {text!r}, not a length") from None
+
+
+def check_resistor_size(kind, w, l):
+    """Refuse a resistor that the kit's PCell would clip to its limits or draw off the grid."""
+    if kind not in RESISTORS:
+        raise DeviceError(f"unknown resistor kind {kind}")
+    for value, what in ((w, "width"), (l, "length")):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise DeviceError(f"{kind} {what} {value!r} is not a length in um")
+        try:
+            kit.um(value)
+        except ValueError:
+            raise DeviceError(f"{kind} {what} {value} um is off the 5 nm grid") from None
+    for value, what, key in ((w, "width", "w"), (l, "length", "l")):
+        low, high = (kit_length(name) for name in RESISTOR_LIMITS[kind][key])
+        if value < low - 1e-9:
+            raise DeviceError(f"{kind} {what} {value} um is under the kit minimum {low:g} um")
+        if value > high + 1e-9:
+            raise DeviceError(f"{kind} {what} {value} um is over the kit maximum {high:g} um")
+
+
+def is_resistor(dev):
+    return isinstance(dev, Res)
 
 
 def strip_offsets(dev):

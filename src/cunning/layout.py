@@ -55,6 +55,7 @@ class Group:
 
     straps are joined along the back on Metal1; straps_over on Metal2, over the ring-net ties.
     align names a device of a row placed before, under or over which the first device starts.
+    A group of resistors holds nothing else and takes a ptap ring; see Cell.orient_resistors.
     """
 
     name: str
@@ -67,6 +68,10 @@ class Group:
     @property
     def ring_net(self):
         return "vss" if self.ring == "ptap" else "vdd"
+
+    @property
+    def resistive(self):
+        return any(devices.is_resistor(dev) for dev in self.devices)
 
 
 @dataclass
@@ -118,12 +123,30 @@ class Cell:
         if twice:
             raise LayoutError(f"device names used twice: {', '.join(twice)}")
         for dev in self.devices():
+            if devices.is_resistor(dev):
+                devices.check_resistor_size(dev.kind, dev.w, dev.l)
+                continue
             devices.check_size(dev.kind, dev.w, dev.l, dev.ng)
         for group in self.groups():
+            if group.resistive:
+                self.check_resistors(group)
+                continue
             kinds = {dev.kind for dev in group.devices}
             want = "nmos" if group.ring == "ptap" else "pmos"
             if kinds - {want}:
                 raise LayoutError(f"group {group.name}: a {group.ring} ring holds only {want} devices")
+
+    def check_resistors(self, group):
+        """A resistor group holds only resistors, over the substrate that its ptap ring ties."""
+        if not all(devices.is_resistor(dev) for dev in group.devices):
+            raise LayoutError(f"group {group.name}: a resistor group holds only resistors")
+        if group.ring != "ptap":
+            raise LayoutError(f"group {group.name}: resistors sit on the substrate and take a ptap ring, not {group.ring}")
+        if group.straps or group.straps_over:
+            raise LayoutError(f"group {group.name}: a resistor group is joined by its own bars and takes no straps")
+        for dev in group.devices:
+            if dev.body != group.ring_net:
+                raise LayoutError(f"group {group.name}: body {dev.body} of {dev.name} is not the ring net {group.ring_net}")
 
     # Placement
     def place_row(self, row, x, region, placed=()):
@@ -136,17 +159,52 @@ class Cell:
                 x = max(x, found[0].x0)
             start = x
             for dev in group.devices:
+                if devices.is_resistor(dev):
+                    dev.x0 = x
+                    x += dev.w_nm + devices.RES_GAP
+                    continue
                 columns, strips, width = devices.footprint(dev)
                 dev.x0 = x
                 dev.columns = {term: x + offset for term, offset in columns.items()}
                 dev.strips = [(x + offset, term) for offset, term in strips]
                 x += width
             last = group.devices[-1]
-            right = last.columns["g"] + devices.GATE_PAD
+            if group.resistive:
+                right = last.riser_x + devices.RES_WIRE // 2
+                self.orient_resistors(group)
+            else:
+                right = last.columns["g"] + devices.GATE_PAD
             group.span = (start, right)
             group.region = region
             x = right + RING_SIDE_CLEAR + RING_WIDTH + GROUP_GAP
         return x - GROUP_GAP
+
+    def orient_resistors(self, group):
+        """Turn each segment to meet the one before at their common net, and bar equal ends together.
+
+        The first segment puts a toward the channel. A later one that shares a net with the segment
+        before it puts that net at the same end, the far end first; one that shares none puts a
+        toward the channel. Neighbours whose near ends carry one net, or whose far ends carry one net
+        at one depth, are joined by a Metal1 bar across the gap, so a series string needs no track
+        for its inner nodes.
+        """
+        group.bars = []
+        previous = None
+        for index, dev in enumerate(group.devices):
+            if previous is not None and previous.back in (dev.a, dev.b):
+                dev.back = previous.back
+                dev.front = dev.b if dev.a == dev.back else dev.a
+            elif previous is not None and previous.front in (dev.a, dev.b):
+                dev.front = previous.front
+                dev.back = dev.b if dev.a == dev.front else dev.a
+            else:
+                dev.front, dev.back = dev.a, dev.b
+            if previous is not None:
+                if previous.front == dev.front:
+                    group.bars.append((index - 1, "front"))
+                if previous.back == dev.back and previous.depth == dev.depth:
+                    group.bars.append((index - 1, "back"))
+            previous = dev
 
     def place(self):
         local_end = 0
@@ -193,16 +251,72 @@ class Cell:
             for group in row:
                 strapped = set(group.straps) | set(group.straps_over)
                 for dev in group.devices:
+                    if devices.is_resistor(dev):
+                        continue
                     for x, term in dev.strips:
                         net = dev.nets()[term]
                         if net == group.ring_net or net in strapped:
                             continue
                         self.pins.append(Pin(net, x, devices.PIN_U, side, group.region))
                     self.pins.append(Pin(dev.g, dev.columns["g"], devices.GATE_U, side, group.region))
+                if group.resistive:
+                    self.resistor_pins(group, side)
                 u_edge = RING_FRONT + RING_WIDTH // 2
                 for x in self.ring_sides(group):
                     self.pins.append(Pin(group.ring_net, x, u_edge, side, group.region))
                 group.side = side
+
+    def resistor_pins(self, group, side):
+        """One pin for each run of barred ends whose net leaves the run; ring-net ends are tied instead.
+
+        A run at the far end reaches the channel by a Metal1 riser in the gap beside one of its
+        segments, right before left, that no bar or riser of another net takes.
+        """
+        devs = group.devices
+        gaps = [devs[0].x0] + [dev.riser_x for dev in devs]
+        taken = {}
+        for index, end in group.bars:
+            taken[index + 1] = getattr(devs[index], end)
+        group.ties, group.risers = [], []
+        for end in ("front", "back"):
+            runs = []
+            for index in range(len(devs)):
+                if runs and (index - 1, end) in group.bars:
+                    runs[-1].append(index)
+                else:
+                    runs.append([index])
+            for run in runs:
+                net = getattr(devs[run[0]], end)
+                if net == group.ring_net:
+                    group.ties += [(index, end) for index in run]
+                    continue
+                if not self.leaves(net, group, end, run):
+                    continue
+                if end == "front":
+                    dev = devs[run[0]]
+                    self.pins.append(Pin(net, dev.body_x + dev.w_nm // 2, devices.RES_PIN_U, side, group.region))
+                    continue
+                free = [(index, gap) for index in run for gap in (index + 1, index) if taken.get(gap, net) == net]
+                if not free:
+                    raise LayoutError(f"group {group.name}: no free gap beside {devs[run[0]].name} for the riser of {net}")
+                index, gap = free[0]
+                taken[gap] = net
+                group.risers.append((index, gaps[gap]))
+                self.pins.append(Pin(net, gaps[gap], devices.RES_PIN_U, side, group.region))
+
+    def leaves(self, net, group, end, run):
+        """Whether a net is a port or reaches any terminal outside one run of barred resistor ends."""
+        if net in self.ports:
+            return True
+        for other in self.groups():
+            for index, dev in enumerate(other.devices):
+                if other is group and devices.is_resistor(dev):
+                    ends = {"front": dev.front, "back": dev.back}
+                    if any(value == net and (term != end or index not in run) for term, value in ends.items()):
+                        return True
+                elif net in dev.nets().values():
+                    return True
+        return False
 
     def ring_sides(self, group):
         left = group.span[0] - RING_SIDE_CLEAR - RING_WIDTH // 2
@@ -284,6 +398,10 @@ class Cell:
         self.edge_top = self.edge_tops["main"]
         for group in self.groups():
             edge = 0 if group.side == 1 else self.edge_tops[group.region]
+            if group.resistive:
+                self.draw_resistors(group, edge)
+                self.draw_ring(group, edge)
+                continue
             for dev in group.devices:
                 self.draw_device(dev, edge, group.side)
             self.draw_backside(group, edge)
@@ -344,6 +462,52 @@ class Cell:
         # Source and drain landings, large enough for the least Metal1 area
         for x, _ in dev.strips:
             self.ubox("Metal1", edge, side, x - 105, devices.PIN_U - 230, x + 105, devices.PIN_U + 220)
+
+    def pad_u(self, dev, end):
+        """Depths of a resistor's Metal1 pad at its near or far end."""
+        near, far = devices.RES_PAD
+        if end == "front":
+            return near - devices.RES_HEAD, far - devices.RES_HEAD
+        body_end = devices.RES_HEAD + dev.l_nm
+        return -(body_end + far), -(body_end + near)
+
+    def draw_resistors(self, group, edge):
+        """Draw the segments, their bars, ring ties and risers, and set the ring's back."""
+        side = group.side
+        half = devices.RES_WIRE // 2
+        inset = devices.RES_PAD_INSET
+        ring_inner = max(dev.depth for dev in group.devices) + RING_BACK_CLEAR
+
+        # Place the PCells with the body's near end a head's length inside the edge
+        for dev in group.devices:
+            params = {"w": f"{dev.w:g}u", "l": f"{dev.l:g}u", "b": 0}
+            self.pcell(dev.kind, params, dev.body_x, self.y(edge, side, -(dev.l_nm + devices.RES_HEAD)), mirror=side == -1)
+            dev.edge, dev.side = edge, side
+
+        # Join barred ends across the gap
+        for index, end in group.bars:
+            left, right = group.devices[index], group.devices[index + 1]
+            u1, u2 = self.pad_u(left, end)
+            self.ubox("Metal1", edge, side, left.body_x + inset, u1, right.body_x + right.w_nm - inset, u2)
+
+        # Tie ring-net ends straight to the ring
+        for index, end in group.ties:
+            dev = group.devices[index]
+            x = dev.body_x + dev.w_nm // 2
+            u1, u2 = self.pad_u(dev, end)
+            if end == "front":
+                self.ubox("Metal1", edge, side, x - half, u1, x + half, RING_FRONT + RING_WIDTH // 2)
+            else:
+                self.ubox("Metal1", edge, side, x - half, -(ring_inner + RING_WIDTH // 2), x + half, u2)
+
+        # Bring far ends up the gap to the pin row
+        for index, x in group.risers:
+            dev = group.devices[index]
+            u1, u2 = self.pad_u(dev, "back")
+            pad_side = dev.body_x + dev.w_nm - inset if x > dev.body_x else dev.body_x + inset
+            self.ubox("Metal1", edge, side, pad_side, u1, x, u2)
+            self.ubox("Metal1", edge, side, x - half, u1, x + half, 0)
+        group.ring_inner_back = ring_inner
 
     def draw_backside(self, group, edge):
         side = group.side

@@ -6,7 +6,7 @@ def subcircuit(name, ports, devices, title=None):
     names = [dev.name for dev in devices]
     if len(set(names)) != len(names):
         raise ValueError(f"{name}: device names repeat")
-    nets = {net for dev in devices for net in (dev.d, dev.g, dev.s, dev.b)}
+    nets = {net for dev in devices for net in dev.terminals()}
     missing = [port for port in ports if port not in nets]
     if missing:
         raise ValueError(f"{name}: ports {', '.join(missing)} reach no device")

@@ -310,6 +310,17 @@ def format_value(value):
     return "0.0000" if text == "-0.0000" else text
 
 
+def print_rows(rows):
+    """Print each figure as name = value, each note once ahead of the first figure it spoils."""
+    printed = set()
+    for name, value, notes in rows:
+        for note in notes:
+            if note not in printed:
+                print(note)
+                printed.add(note)
+        print(f"{name} = {format_value(value)}")
+
+
 def read_text(path):
     try:
         return Path(path).read_text()
@@ -364,14 +375,7 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 2
 
-    # Print each note once, ahead of the first figure it spoils
-    printed = set()
-    for name, value, notes in rows:
-        for note in notes:
-            if note not in printed:
-                print(note)
-                printed.add(note)
-        print(f"{name} = {format_value(value)}")
+    print_rows(rows)
     return 0
 
 

@@ -177,14 +177,7 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 2
 
-    # Print each note once, ahead of the first figure it spoils
-    printed = set()
-    for name, value, notes in rows:
-        for note in notes:
-            if note not in printed:
-                print(note)
-                printed.add(note)
-        print(f"{name} = {delay.format_value(value)}")
+    delay.print_rows(rows)
     return 0
 
 

@@ -7,8 +7,8 @@ import sys
 import numpy as np
 
 from cunning.analysis.delay import (
-    NUMBER, WaveError, check_trim, crossings, format_value, ladder_scale, read_blocks, read_log, read_text,
-    run_inputs,
+    NUMBER, WaveError, check_trim, crossings, ladder_scale, print_rows, read_blocks, read_log,
+    read_text, run_inputs,
 )
 
 MODES = ("lobe", "copies")
@@ -460,14 +460,7 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 2
 
-    # Print each note once, ahead of the first figure it spoils
-    printed = set()
-    for name, value, notes in rows:
-        for note in notes:
-            if note not in printed:
-                print(note)
-                printed.add(note)
-        print(f"{name} = {format_value(value)}")
+    print_rows(rows)
     return 0
 
 
