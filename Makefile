@@ -18,7 +18,7 @@ CONFIG := signoff/uwb_tx.toml
 LIBRARY := $(wildcard src/cunning/*.py)
 DESIGN := design/uwb_tx
 
-.PHONY: lock tx primitives rings sizes shaping lobe_study lobe_spread drc lvs pex sim mc test clean
+.PHONY: lock tx primitives rings sizes shaping lobe_study bias_study lobe_spread drc lvs pex sim mc test clean
 
 # Virtual environment
 $(VENV): pyproject.toml
@@ -49,7 +49,14 @@ build/pulse_gen.gds: $(DESIGN)/pulse_gen_layout.py $(DESIGN)/delay_line_layout.p
 	mv build/pulse_gen.gds.tmp build/pulse_gen.gds
 	mv build/pulse_gen.spice.tmp build/pulse_gen.spice
 
-tx: $(LINES:%=build/%.gds) build/pulse_gen.gds
+# Delay reference, its devices read from the schematic
+build/bias_ref.gds: $(DESIGN)/bias_ref_layout.py $(DESIGN)/bias_ref.spice $(LIBRARY)
+	mkdir -p build
+	$(KLAYOUT) $(DESIGN)/bias_ref_layout.py -rd gds=build/bias_ref.gds.tmp -rd spice=build/bias_ref.spice.tmp
+	mv build/bias_ref.gds.tmp build/bias_ref.gds
+	mv build/bias_ref.spice.tmp build/bias_ref.spice
+
+tx: $(LINES:%=build/%.gds) build/pulse_gen.gds build/bias_ref.gds
 
 # Example primitives, drawn by the command line
 PRIMITIVES := mirror_1x4 pair_w4_f8 idac_4b capbank_4
@@ -67,7 +74,7 @@ primitives: $(PRIMITIVES:%=build/%.gds)
 # Guard-ring rule script on the transmitter's cells and the primitives; extraction carries no substrate
 # Each check names the table's folder under design, the GDS under build and the cell
 RING_CHECKS := $(addprefix uwb_tx:,delay_line:delay_line delay_fixed:delay_fixed pulse_gen:lobe_gate \
-  pulse_gen:edge_buffer pulse_gen:delay_lobe pulse_gen:lobe_bias) $(foreach name,$(PRIMITIVES),primitives:$(name):$(name))
+  pulse_gen:edge_buffer pulse_gen:delay_lobe pulse_gen:lobe_bias bias_ref:bias_ref) $(foreach name,$(PRIMITIVES),primitives:$(name):$(name))
 rings: tx primitives $(VENV)
 	status=0; \
 	for check in $(RING_CHECKS); do \
@@ -90,6 +97,11 @@ shaping: tx $(VENV)
 # Stage study of the pulse generator on the schematic; writes doc/lobe_study_runs.rst
 lobe_study: $(VENV)
 	$(PYTHON) $(DESIGN)/lobe_study.py --jobs $(JOBS)
+
+# Reference study: topologies and sizes of bias_ref on the extracted delay line; writes doc/bias_study_runs.rst
+bias_study: tx $(VENV)
+	signoff sim $(CONFIG) delay --samples 0 --corner mos_tt --out build/bias_study/ext -j 1
+	$(PYTHON) $(DESIGN)/bias_study.py --jobs $(JOBS)
 
 # Spread of the lobes by device group, on sample 1 of the lobe_copies bench
 lobe_spread: tx $(VENV)

@@ -65,6 +65,8 @@ let point = 0
 let current = 0
 let temperature = 0
 let ramp = 0
+let rounds = 0
+let start = 0
 let tried = vector(32) * 0
 let temps = vector(3)
 let supplies = vector(3)
@@ -99,29 +101,38 @@ while low < high
   end
 end
 
-* Try the halving's last code and both its neighbours where not tried yet
-let trial = low - 1
-while trial <= low + 1
-  let fresh = 0
-  if trial >= 0 & trial <= 31
-    let fresh = 1 - tried[trial]
-  end
-  if fresh = 1
-    alter vk0 dc = trial % 2
-    alter vk1 dc = floor(trial / 2) % 2
-    alter vk2 dc = floor(trial / 4) % 2
-    alter vk3 dc = floor(trial / 8) % 2
-    alter vk4 dc = floor(trial / 16) % 2
-    tran 1p 450p 0 8p
-    meas tran delay trig v(in) val=$&half rise=1 targ v(out) val=$&half rise=1
-    echo "trial $&trial $&delay"
-    let miss = abs(delay / target - 1)
-    if miss < error
-      let error = miss
-      let best = trial
+* Try both neighbours of the nearest code until both are tried, because the nearest can move
+let rounds = 0
+while rounds < 4
+  let start = best
+  let trial = best - 1
+  while trial <= best + 1
+    let fresh = 0
+    if trial >= 0 & trial <= 31
+      let fresh = 1 - tried[trial]
     end
+    if fresh = 1
+      alter vk0 dc = trial % 2
+      alter vk1 dc = floor(trial / 2) % 2
+      alter vk2 dc = floor(trial / 4) % 2
+      alter vk3 dc = floor(trial / 8) % 2
+      alter vk4 dc = floor(trial / 16) % 2
+      tran 1p 450p 0 8p
+      meas tran delay trig v(in) val=$&half rise=1 targ v(out) val=$&half rise=1
+      echo "trial $&trial $&delay"
+      let tried[trial] = 1
+      let miss = abs(delay / target - 1)
+      if miss < error
+        let error = miss
+        let best = trial
+      end
+    end
+    let trial = trial + 1
   end
-  let trial = trial + 1
+  if best = start
+    break
+  end
+  let rounds = rounds + 1
 end
 let code = best
 echo "chosen $&code"
@@ -138,14 +149,14 @@ echo "current $&current"
 
 * Start from pd falling at 20 ns on a settled supply
 alter @vpd[pwl] = [ 0 1 20n 1 20.1n 0 ]
-tran 0.1n 1u 0 0.5n
+tran 0.2n 600n 0 1n
 wrdata startup_wave.txt v(pd) v(vref)
 alter @vpd[pwl] = [ 0 0 1 0 ]
 
 * Start from a supply ramp of 1 us with pd low
 let ramp = -supply
 alter @vramp[pwl] = [ 0 $&ramp 1u 0 ]
-tran 0.5n 3u 0 1n
+tran 1n 2u 0 2n
 wrdata ramp_wave.txt v(vdd) v(vref)
 alter @vramp[pwl] = [ 0 0 1 0 ]
 

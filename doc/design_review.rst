@@ -168,9 +168,9 @@ Stand-in runs and the edge line
        supply. On the schematic that is +1.18 % at 1.14 V and -0.53 % at
        1.26 V at mos_tt, but the extracted line moves +2.47 % and -1.65 %, and
        +3.67 % and -2.53 % at mos_ss, because the DAC's drain follows the
-       supply and the wiring slows the unstarved part. Still open: the
-       reference must be sized with the line to hold the drift row.
-     - ``delay_drift`` (pending, bench not built); ``sizes.toml`` comments.
+       supply and the wiring slows the unstarved part. Still open: with
+       ``bias_ref`` the drift row is not met (B1).
+     - ``delay_drift`` (pending, with the figure); ``sizes.toml`` comments.
    * - R19
      - No starved line both keeps a 100 ps pulse and starves far enough for
        the trim.
@@ -475,6 +475,70 @@ the tables.
        ``pulse_gen``.
      - Not rerun here.
 
+Delay reference
+---------------
+
+These cases come from building ``bias_ref``. The topology figures are from
+``make bias_study`` (``.venv/bin/python design/uwb_tx/bias_study.py --jobs 6``
+of 2026-12-24, ``doc/bias_study_runs.rst``), on the extracted ``delay_line``
+behind an ideal follower. The figures of the cell are from ``signoff sim
+signoff/uwb_tx.toml bias --samples 0`` of 2026-12-24 on the extracted
+``bias_ref`` and ``delay_line``, with ``--corner mos_ss`` and ``--corner
+mos_ff`` and ``--at temp=-20 --at vdd=1.14,1.26`` for the cold runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R13
+     - A resistor from the supply into a diode loses about 7 % of its current
+       when the supply falls by 60 mV.
+     - high
+     - Shown on the project's devices: a plain ``rppd`` into a diode drifts
+       20.0, 41.3 and 22.1 % at mos_tt, mos_ss and mos_ff with the trim
+       held, and its trim misses the slow and cold crossing by 12.8 %.
+       ``bias_ref`` is a loop that takes the Vgs of a device across an
+       ``rppd`` string less a share of a beta multiplier's current, with a
+       start-up branch on each loop and ``pd`` cutting every current.
+     - ``delay_drift`` (pending), ``trim_reach``, ``trim_reach_cold``
+   * - R16
+     - A 4-bit trim linear in current stepped 7.2 % of the delay at the slow
+       end.
+     - medium
+     - ``bt`` has 5 bits over 23 to 54 units, so the largest step is 3.4 %
+       (study), and the best code lies 0.80, 0.54 and 0.64 % from the target
+       at mos_tt, mos_ss and mos_ff, and 0.06 to 1.01 % at -20 C on either
+       supply at mos_ss and mos_ff.
+     - ``trim_reach``, ``trim_reach_cold`` (met)
+   * - B1
+     - With the trim held, the delay of the line must move at most 3 % over
+       -20 to 85 C and 1.14 to 1.26 V.
+     - high
+     - Not met. On an ideal current the line needs 1.15 times the current at
+       -20 C and 1.14 V and 0.87 times at 85 C (mos_tt), and even an ideal
+       current of one shape for all corners leaves 3.13 %. Five topologies
+       were tried (resistor 20 to 41 %, beta multiplier 30 to 71 %, sum 6.2
+       to 19.7 %, difference 6.1 to 13.5 %, a matched pair 7.4 to 15.9 %).
+       ``bias_ref`` (difference) gives 6.10, 13.47 and 13.42 % at mos_tt,
+       mos_ss and mos_ff, worst at the cold, low-supply or hot, low-supply
+       corner. A reference whose shape follows the process, or a line whose
+       supply sensitivity is smaller, is the next step.
+     - ``delay_drift`` (pending with the figure)
+   * - B2
+     - The reference's wake counts in the buffer's 35 ns settle.
+     - high
+     - Not met. After ``pd`` falls, ``vref`` comes within 1 mV of its final
+       value after 109, 91 and 146 ns at mos_tt, mos_ss and mos_ff (45 to
+       158 ns in the cold runs), because it overshoots by about 1.3 mV and the
+       start-up injector lets go slowly. From a supply ramp of 1 us it
+       settles 10 to 19 ns after the supply reaches 99 %.
+     - ``buffer_settle`` (pending, buffer not built)
+
 Pulse shaping and the output stage
 ----------------------------------
 
@@ -562,9 +626,9 @@ Second review
        reference held (391.5 against 296.3 ps at code 8), which needs a
        current scale of 1.51. The trim now reaches 1/0.6, and the ``delay``
        bench at that crossing finds step 26 within 0.33 %.
-     - Fixed for the line: the ``delay`` bench's trim ladder, run at the
-       crossing outside CI. Still open for the block: ``trim_reach`` with
-       ``bias_ref``, and the tx and wake benches at the crossing
+     - Fixed for the line and the reference: ``bias_ref``'s code 25 brings
+       the line within 0.06 % at the crossing (``trim_reach_cold``, in CI).
+       Still open for the block: the tx and wake benches at the crossing
        (``unbuilt:study:crossings``).
    * - S2
      - The sequencer says nothing about data bits that arrive during the wake
@@ -584,5 +648,6 @@ Second review
        temperature by about as much, so that it is flat in delay, not in
        current. The datasheet must state the tuning conditions and the range
        over which codes hold.
-     - Not built yet: ``delay_drift`` and the ``held_*`` rows stand in
-       ``signoff/pending`` until ``bias_ref`` and the held bench exist.
+     - Still open and listed: ``bias_ref`` is built and ``delay_drift``
+       misses by 6.1 to 13.5 % (B1); the ``held_*`` rows wait for the held
+       bench.

@@ -602,12 +602,15 @@ def load(name):
 
 
 def test_ring_table_matches_the_generators():
-    lines, pulse = load("delay_line_layout"), load("pulse_gen_layout")
+    lines, pulse, reference = load("delay_line_layout"), load("pulse_gen_layout"), load("bias_ref_layout")
     sizes = tomllib.loads((ROOT / "design/uwb_tx/sizes.toml").read_text())
     built = [lines.cell(sizes, kind) for kind in lines.CODED] + [pulse.gate_cell(sizes), pulse.buffer_cell(sizes),
-                                                               pulse.lobe_cell(sizes), pulse.bias_cell(sizes)]
+                                                               pulse.lobe_cell(sizes), pulse.bias_cell(sizes),
+                                                               reference.cell()]
+
+    # Resistor groups carry no marker, because the ring script counts transistor channels
     drawn = [(cell.name, group.name, group.ring, sum(dev.ng for dev in group.devices))
-             for cell in built for group in cell.groups()]
+             for cell in built for group in cell.groups() if not group.resistive]
     listed = [(group.cell, group.name, group.ring, group.gates)
               for group in rings.read_groups(ROOT / "design/uwb_tx/rings.toml")]
     for row in drawn:

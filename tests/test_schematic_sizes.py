@@ -146,3 +146,28 @@ def test_pulse_gen_instances_name_the_cells():
     cells = [line.split()[-1] for line in text.splitlines() if line.startswith("X")]
     print("pulse_gen instances:", cells)
     assert sorted(cells) == sorted(["delay_line", "edge_buffer", "lobe_gate", "lobe_bias", "delay_lobe", "lobe_gate"])
+
+
+# The delay reference's generator reads its devices from the schematic
+def test_bias_ref_generator_draws_every_schematic_device():
+    from collections import Counter
+
+    text = (ROOT / "design/uwb_tx/bias_ref.spice").read_text()
+    schematic = Counter((dev["model"], dev["w"], dev["l"], dev["ng"]) for dev in devices(text).values())
+    segments = Counter(re.findall(r"^X\S+ \S+ \S+ \S+ rppd w=([\d.]+)u l=([\d.]+)u$", text, re.MULTILINE))
+    parts = generator("bias_ref_layout").devices()
+    mos = Counter((dev.model, dev.w, dev.l, dev.ng) for dev in parts if dev.model != "rppd")
+    resistors = Counter((f"{dev.w:g}", f"{dev.l:g}") for dev in parts if dev.model == "rppd")
+    print(f"bias_ref: {sum(schematic.values())} MOS and {sum(segments.values())} rppd in the schematic, "
+          f"{len(parts)} drawn")
+    assert mos == schematic
+    assert resistors == segments and sum(segments.values()) > 0
+
+
+@pytest.mark.parametrize("line", ["XBAD a b vss vss sg13_hv_nmos w=1u l=1u ng=1", "XR9 a b vss rppd w=1u",
+                                  "XM9 a b c vss sg13_lv_nmos w=1 l=1u ng=1"])
+def test_bias_ref_generator_refuses_a_garbled_device(line):
+    module = generator("bias_ref_layout")
+    text = (ROOT / "design/uwb_tx/bias_ref.spice").read_text().replace(".ends bias_ref", line + "\n.ends bias_ref")
+    with pytest.raises(ValueError):
+        module.devices(text)

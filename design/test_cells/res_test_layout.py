@@ -11,6 +11,7 @@ import pya
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parents[1] / "src"))
 
+from cunning import spice as writer  # noqa: E402
 from cunning.contacts import check_contacts  # noqa: E402
 from cunning.devices import Mos, Res  # noqa: E402
 from cunning.layout import Cell, Group  # noqa: E402
@@ -51,17 +52,6 @@ def mix_cell(name):
 CELLS = {"res_test": lambda name: string_cell(name, 4), "res_odd": lambda name: string_cell(name, 3), "res_mix": mix_cell}
 
 
-def netlist(cell, title):
-    """Subcircuit of the cell's devices in row order.
-
-    The library's subcircuit writer reads transistor terminals only, so resistors are written here.
-    """
-    lines = [f"* {title}", f".subckt {cell.name} {' '.join(cell.ports)}"]
-    lines += [dev.spice() for dev in cell.devices()]
-    lines.append(".ends")
-    return "\n".join(lines) + "\n"
-
-
 def main():
     name = OUTPUTS["cell"] or "res_test"
     if name not in CELLS:
@@ -80,7 +70,7 @@ def main():
     options = pya.SaveLayoutOptions()
     options.format = "GDS2"
     layout.write(OUTPUTS["gds"], options)
-    Path(OUTPUTS["spice"]).write_text(netlist(cell, f"{name}, from its layout generator"))
+    Path(OUTPUTS["spice"]).write_text(writer.subcircuit(name, cell.ports, cell.devices(), f"{name}, from its layout generator"))
 
 
 if not (OUTPUTS["gds"] and OUTPUTS["spice"]):

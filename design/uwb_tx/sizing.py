@@ -52,7 +52,8 @@ REFERENCE_FINGERS = 16
 # Cells of the pulse generator and the fixed delays. The delay_fixed table comes from fixed-bench
 # runs of the extracted cell at the three corners that put T and 2T near 245 and 490 ps after the
 # trim; the pulse generator's tables come from the lobe study (design/uwb_tx/lobe_study.py,
-# doc/pulse_gen.rst). No sweep here solves them.
+# doc/pulse_gen.rst), and the bias_ref table from the bias study (design/uwb_tx/bias_study.py,
+# doc/bias_ref.rst). No sweep here solves them.
 PULSE_TABLES = {
     "delay_fixed": {"base_fingers": 68, "count": 2, "starve_fingers": [4, 5], "restore_pmos_w": 5.0, "restore_nmos_w": 2.5,
                     "bias_cap_fingers": 10, "bias_cap_finger_w": 2.0, "bias_cap_l": 6.0},
@@ -67,6 +68,12 @@ PULSE_TABLES = {
                   "finger_w": 2.0, "finger_l": 1.0, "diode_fingers": 4, "clamp_diode_w": 6.0,
                   "clamp_diode_l": 0.5, "cascode_diode_w": 0.3, "cascode_diode_l": 7.0, "decap_w": 4.0,
                   "decap_l": 4.0},
+    "bias_ref": {"pmos_unit_w": 0.5, "pmos_unit_l": 1.0, "nmos_unit_w": 1.0, "nmos_unit_l": 1.0, "switch_w": 0.5,
+                 "switch_l": 0.13, "output_finger_w": 2.0, "output_finger_l": 2.0, "output_fingers": 16,
+                 "base_units": 23, "bits": 5, "mirror_units": 29, "ctat_mirror_units": 8, "ctat_diode_units": 2,
+                 "ctat_follower_units": 2, "ctat_copy_units": 2, "ptat_mirror_units": 9, "ptat_diode_units": 4,
+                 "ptat_ratio": 4, "ptat_copy_units": 4, "detector_units": 4, "segment_w": 0.5, "segment_l": 20.0,
+                 "ctat_segments": 12, "ptat_segments": 5},
 }
 
 # Candidates

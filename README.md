@@ -44,12 +44,13 @@ A bad argument stops the command before anything is drawn, with one line on stan
 
 | Target | Action |
 | --- | --- |
-| `tx` | Builds `delay_line`, `delay_fixed` and `pulse_gen` (with its sub-cells `edge_buffer`, `lobe_gate`, `delay_lobe` and `lobe_bias`) into `build/` with KLayout, each GDS with its layout-side SPICE. The lobe-width code `pgc` of `pulse_gen` has 5 bits, `pgc0` to `pgc4` |
+| `tx` | Builds `delay_line`, `delay_fixed` and `pulse_gen` (with its sub-cells `edge_buffer`, `lobe_gate`, `delay_lobe` and `lobe_bias`) and `bias_ref`, the delay reference with its 5-bit trim `bt`, into `build/` with KLayout, each GDS with its layout-side SPICE. The lobe-width code `pgc` of `pulse_gen` has 5 bits, `pgc0` to `pgc4` |
 | `primitives` | Builds the four example primitives, `build/mirror_1x4.gds`, `pair_w4_f8`, `idac_4b` and `capbank_4`, with the command line |
 | `rings` | Runs the guard-ring rule script, `python -m cunning.analysis.rings`, on every built cell of the transmitter against `design/uwb_tx/rings.toml` and on the four primitives against `design/primitives/rings.toml`. A group that is marked in the layout but missing from the table fails, as does a checked cell with no marked group and no entry. A cell without transistors (`capbank_4`) is listed under `[[no_group]]` with its reason. Extraction carries no substrate, so LVS cannot see a missing ring |
 | `sizes` | Reruns the sizing script and rewrites `design/uwb_tx/sizes.toml` |
 | `shaping` | Runs the pulse-shaping study on the extracted paths (about 30 minutes on 7 cores), installs matplotlib into `.venv` for its plot, and rewrites `doc/pulse_shaping_runs.rst` and `doc/pulse_shaping_psd.png`; CI does not run it |
 | `lobe_study` | Runs the stage study of the pulse generator on the schematic (`JOBS` cores, default 4; about 3 minutes on 7) and rewrites `doc/lobe_study_runs.rst`; CI does not run it |
+| `bias_study` | Runs the study of the delay reference (`design/uwb_tx/bias_study.py`, `JOBS` cores) on the extracted `delay_line` and rewrites `doc/bias_study_runs.rst`; CI does not run it |
 | `lobe_spread` | Runs the `lobe_copies` bench, then the lobes' spread by device group on its first sample (`design/uwb_tx/lobe_spread.py`); CI does not run it |
 | `drc`, `lvs`, `pex` | Runs one sign-off group on the transmitter |
 | `sim` | Simulates the delay bench at one corner (`CORNER`, default `mos_tt`) |
