@@ -343,8 +343,11 @@ def simulate(folder, text):
         stale.unlink()
     (folder / "run.sp").write_text(text)
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "-o", "run.log", "run.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True)
+    try:
+        result = subprocess.run(["ngspice", "-b", "-o", "run.log", "run.sp"], cwd=folder, env=environment,
+                                capture_output=True, text=True)
+    except FileNotFoundError:
+        raise StudyError("ngspice is not on PATH") from None
     output = (folder / "run.log").read_text(errors="replace") if (folder / "run.log").exists() else ""
     failed = [line for line in output.splitlines()
               if line.lower().startswith("error") or "aborted" in line or "Timestep too small" in line
@@ -525,7 +528,13 @@ def operating_points(topology, size, folder, corner):
     for line in text.splitlines():
         fields = line.split()
         if len(fields) == 5 and fields[0] == "point":
-            found[(int(fields[1]), float(fields[2]))] = (float(fields[3]), float(fields[4]))
+            try:
+                values = [float(field) for field in fields[1:]]
+            except ValueError:
+                raise StudyError(f"{folder.name} {corner}: '{line.strip()}' has a field that is not a number") from None
+            if not all(math.isfinite(value) for value in values):
+                raise StudyError(f"{folder.name} {corner}: '{line.strip()}' has a value that is not finite")
+            found[(int(values[0]), values[1])] = (values[2], values[3])
     if set(found) != set(POINTS):
         raise StudyError(f"{folder.name} {corner}: {len(found)} of {len(POINTS)} operating points read")
     return found, state
@@ -763,7 +772,7 @@ def write_report(results, command, date, minutes, path):
     head = ["Topology", "Condition", "bt", "Delay (ps)", "Residual (%)", "Step (%)", "Largest step (%)",
             "Supply current (uA)"]
     rows = []
-    for name, entry in results["verified"].items():
+    for name, entry in results["transients"].items():
         for condition in TRIMMED:
             found = entry["trims"][condition]
             rows.append([name, label(*condition), str(found["code"]), f"{found['delay'] * 1e12:.2f}",
@@ -771,14 +780,14 @@ def write_report(results, command, date, minutes, path):
                          f"{found['supply_current'] * 1e6:.2f}"])
     lines += table("Trim at the corners and crossings", head, rows)
     rows = []
-    for name, entry in results["verified"].items():
+    for name, entry in results["transients"].items():
         for corner in CORNERS:
             found = entry["drift"][corner]
             rows.append([name, corner, str(entry["trims"][(corner, *HOMES[corner])]["code"]),
                          percent(found["worst"]), f"{found['at'][0]} C {found['at'][1]:g} V"])
     lines += table("Drift with the trim held", ["Topology", "Corner", "bt", "Drift (%)", "Worst point"], rows)
     rows = []
-    for name, entry in results["verified"].items():
+    for name, entry in results["transients"].items():
         drift = max(found["worst"] for found in entry["drift"].values())
         residual = max(found["residual"] for found in entry["trims"].values())
         step = max(found["largest_step"] for found in entry["trims"].values())
@@ -789,7 +798,7 @@ def write_report(results, command, date, minutes, path):
                     f"Trim residual, at most {percent(RESIDUAL_LIMIT, 0)} %",
                     f"Largest step, at most {percent(STEP_LIMIT, 1)} %"], rows)
     rows = []
-    for name, entry in results["verified"].items():
+    for name, entry in results["transients"].items():
         for corner in CORNERS:
             changes = entry["drift"][corner]["changes"]
             rows.append([name, corner] + [f"{changes[point] * 100:+.2f}" for point in POINTS])
@@ -808,7 +817,7 @@ def write_report(results, command, date, minutes, path):
     rows = []
     for condition in TRIMMED:
         pd_run, ramp_run = results["wake"][(condition, False)], results["wake"][(condition, True)]
-        rows.append([label(*condition), str(results["verified"]["schematic"]["trims"][condition]["code"]),
+        rows.append([label(*condition), str(results["transients"]["schematic"]["trims"][condition]["code"]),
                      f"{pd_run['off_current'] * 1e9:.2f}", f"{pd_run['off_vref'] * 1e3:.2f}",
                      f"{pd_run['vref'] * 1e3:.1f}", f"{pd_run['settle'] * 1e9:.1f}", f"{ramp_run['settle'] * 1e9:.1f}"])
     lines += table("Start-up of the chosen reference",
@@ -841,7 +850,7 @@ def main(argv=None):
     line = root / "delay_line.spice"
     shutil.copy(arguments.line, line)
     goal = target.read(ROOT / target.FILE)
-    results = {"goal": goal, "sizing": {}, "verified": {}}
+    results = {"goal": goal, "sizing": {}, "transients": {}}
     try:
         with ThreadPoolExecutor(arguments.jobs) as pool:
 
@@ -881,10 +890,10 @@ def main(argv=None):
                 folder.mkdir(parents=True, exist_ok=True)
                 netlist = folder / "bias_ref.spice"
                 netlist.write_text(subcircuit(topology, size))
-                results["verified"][topology] = verify(topology, netlist, line, folder, pool, goal)
-                results["verified"][topology]["size"] = size
+                results["transients"][topology] = verify(topology, netlist, line, folder, pool, goal)
+                results["transients"][topology]["size"] = size
             results["chosen"] = min(picks, key=lambda name: max(
-                entry["worst"] for entry in results["verified"][name]["drift"].values()))
+                entry["worst"] for entry in results["transients"][name]["drift"].values()))
             log(f"chosen: {results['chosen']}")
             if not SCHEMATIC.exists():
                 raise StudyError(f"{SCHEMATIC.relative_to(ROOT)} missing; the pick is drawn in "
@@ -899,10 +908,10 @@ def main(argv=None):
             if listed != table_of(picks[SCHEMATIC_TOPOLOGY]):
                 raise StudyError(f"the [bias_ref] table of {SIZES.relative_to(ROOT)} differs from the pick")
             log(f"the [bias_ref] table of {SIZES.relative_to(ROOT)} matches the pick")
-            results["verified"]["schematic"] = verify(SCHEMATIC_TOPOLOGY, SCHEMATIC, line, root / "verify_schematic",
+            results["transients"]["schematic"] = verify(SCHEMATIC_TOPOLOGY, SCHEMATIC, line, root / "verify_schematic",
                                                       pool, goal)
             results["wake"] = wake(SCHEMATIC_TOPOLOGY, SCHEMATIC, root / "verify_schematic", pool,
-                                   results["verified"]["schematic"]["trims"])
+                                   results["transients"]["schematic"]["trims"])
     except (StudyError, target.TargetError, kit.KitError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
