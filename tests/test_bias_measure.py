@@ -1,15 +1,13 @@
 """Reference trim and drift measure tests"""
 
 import math
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from cunning.analysis import bias, delay, target
+from test_delay_measure import run_cli as run_measure_cli
 from test_delay_measure import write_wave
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -78,10 +76,7 @@ def write_run(folder, **keywords):
 
 
 def run_cli(*arguments):
-    environment = {key: value for key, value in os.environ.items() if key not in ("SIGNOFF_VDD", "SIGNOFF_DIR")}
-    environment["PYTHONPATH"] = str(ROOT / "src")
-    return subprocess.run([sys.executable, "-m", "cunning.analysis.bias", *arguments],
-                          capture_output=True, text=True, env=environment)
+    return run_measure_cli(*arguments, module="cunning.analysis.bias")
 
 
 # Trim residual
@@ -206,6 +201,7 @@ def test_a_missing_file_fails(tmp_path, name):
     result = run_cli("--vdd", "1.2", str(folder))
     print(result.stderr)
     assert result.returncode == 2
+    assert "cannot read" in result.stderr
 
 
 def test_the_bench_writes_what_the_measure_reads():

@@ -10,6 +10,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from test_lobe_study import tables
+
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = importlib.util.spec_from_file_location("bias_study", ROOT / "design" / "uwb_tx" / "bias_study.py")
 study = importlib.util.module_from_spec(SPEC)
@@ -659,21 +661,6 @@ def report_results(drift=0.01, residual=0.01, step=0.01):
     return {"goal": GOAL, "lines": line_tables(), "bound": (0.01, [1.0, 1.0, 1.0, 1.0]), "flat_bound": (0.02, [1.0, 1.0]),
             "sizing": {topology: [] for topology in study.TOPOLOGIES}, "transients": {"schematic": entry},
             "chosen": "difference", "wake": wake}
-
-
-def tables(text):
-    """Rows of each list-table by title, the head row first."""
-    found, rows = {}, None
-    for line in text.splitlines():
-        if line.startswith(".. list-table:: "):
-            rows = found[line[len(".. list-table:: "):]] = []
-        elif rows is not None and line.startswith("   * -"):
-            rows.append([line[6:].strip()])
-        elif rows is not None and line.startswith("     -"):
-            rows[-1].append(line[6:].strip())
-        elif rows is not None and not line.strip() and rows:
-            rows = None
-    return found
 
 
 def limits_row(tmp_path, results):

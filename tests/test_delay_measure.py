@@ -118,11 +118,12 @@ def write_run(folder, rise=None, history=(200.0, 200.3, 200.1, 200.0), trials=No
     return folder
 
 
-def run_cli(*arguments, env=None, cwd=None):
+def run_cli(*arguments, env=None, cwd=None, module="cunning.analysis.delay"):
+    """Run a measure's command line without signoff's environment."""
     environment = {key: value for key, value in os.environ.items() if key not in ("SIGNOFF_VDD", "SIGNOFF_DIR")}
     environment["PYTHONPATH"] = str(SOURCE)
     environment.update(env or {})
-    return subprocess.run([sys.executable, "-m", "cunning.analysis.delay", *arguments],
+    return subprocess.run([sys.executable, "-m", module, *arguments],
                           capture_output=True, text=True, env=environment, cwd=cwd)
 
 

@@ -1,15 +1,13 @@
 """Fixed-delay measure tests"""
 
 import math
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from cunning.analysis import delay, fixed
+from test_delay_measure import run_cli as run_measure_cli
 from test_delay_measure import TARGET, VDD, code_block, log_text, ramp, trials_around, write_wave
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -53,10 +51,7 @@ def write_run(folder, t=250.0, t2=495.0, rise=None):
 
 
 def run_cli(*arguments):
-    environment = {key: value for key, value in os.environ.items() if key not in ("SIGNOFF_VDD", "SIGNOFF_DIR")}
-    environment["PYTHONPATH"] = str(ROOT / "src")
-    return subprocess.run([sys.executable, "-m", "cunning.analysis.fixed", *arguments],
-                          capture_output=True, text=True, env=environment)
+    return run_measure_cli(*arguments, module="cunning.analysis.fixed")
 
 
 # Windows: T reaches 245 ps from 227 to 266 ps, 2T reaches 490 ps from 472 to 511 ps
@@ -173,7 +168,7 @@ def test_a_missing_file_fails(tmp_path, name):
     result = run_cli("--vdd", "1.2", str(folder))
     print(result.stderr)
     assert result.returncode == 2
-    assert "error:" in result.stderr
+    assert "cannot read" in result.stderr
 
 
 @pytest.mark.parametrize("name", [delay.LOG_FILE, fixed.CODES_FILE, fixed.FIXED_FILE])

@@ -26,8 +26,9 @@ LENGTH = re.compile(r"([0-9.]+)u")
 OUTPUT_DIODE = "OUT"
 
 
-def value(text, key, line):
-    match = re.search(rf"\b{key}=([^\s]+)", text)
+def value(line, key):
+    """One size of a schematic line: ng as a count, w and l in um."""
+    match = re.search(rf"\b{key}=([^\s]+)", line)
     if not match:
         raise ValueError(f"{SCHEMATIC.name}: '{line}' has no {key}")
     number = match.group(1)
@@ -51,11 +52,11 @@ def devices(text=None):
         fields = line.split()
         name = fields[0][1:]
         if len(fields) > 4 and fields[4] == "rppd":
-            found.append(Res(name, value(line, "w", line), value(line, "l", line), fields[1], fields[2], fields[3]))
+            found.append(Res(name, value(line, "w"), value(line, "l"), fields[1], fields[2], fields[3]))
         elif len(fields) > 5 and fields[5] in MODELS:
             drain, gate, source, bulk = fields[1:5]
-            found.append(Mos(name, MODELS[fields[5]], value(line, "w", line), value(line, "l", line), drain, gate,
-                             source, bulk, ng=value(line, "ng", line)))
+            found.append(Mos(name, MODELS[fields[5]], value(line, "w"), value(line, "l"), drain, gate,
+                             source, bulk, ng=value(line, "ng")))
         else:
             raise ValueError(f"{SCHEMATIC.name}: '{line}' is neither a kit MOS nor an rppd")
     return found

@@ -4,10 +4,8 @@
 import argparse
 import itertools
 import math
-import os
 import re
 import shutil
-import subprocess
 import sys
 import time
 import tomllib
@@ -17,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from cunning import kit
+from cunning import kit, ngspice
 from cunning.analysis import delay, target
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -334,26 +332,10 @@ def delay_deck(topology, netlist, line, corner, temperature, supply, codes, stat
 
 def simulate(folder, text):
     """Run one deck on one thread in its own folder and return the folder."""
-    folder.mkdir(parents=True, exist_ok=True)
-    init = kit.pdk_root() / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    if not init.exists():
-        raise StudyError(f"kit file missing: {init}")
-    shutil.copy(init, folder / ".spiceinit")
-    for stale in folder.glob("*.txt"):
-        stale.unlink()
-    (folder / "run.sp").write_text(text)
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     try:
-        result = subprocess.run(["ngspice", "-b", "-o", "run.log", "run.sp"], cwd=folder, env=environment,
-                                capture_output=True, text=True)
-    except FileNotFoundError:
-        raise StudyError("ngspice is not on PATH") from None
-    output = (folder / "run.log").read_text(errors="replace") if (folder / "run.log").exists() else ""
-    failed = [line for line in output.splitlines()
-              if line.lower().startswith("error") or "aborted" in line or "Timestep too small" in line
-              or "doAnalyses" in line or "no such vector" in line]
-    if result.returncode != 0 or failed:
-        raise StudyError(f"{folder}: ngspice failed: {(chr(10).join(failed) + result.stderr).strip()[-400:]}")
+        output = ngspice.run(folder, text)
+    except ngspice.RunError as error:
+        raise StudyError(str(error)) from None
     return folder, output
 
 

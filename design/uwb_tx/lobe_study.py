@@ -3,9 +3,7 @@
 
 import argparse
 import math
-import os
 import shutil
-import subprocess
 import sys
 import tempfile
 import time
@@ -15,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from cunning import kit
+from cunning import ngspice
 from cunning.analysis import delay
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -180,18 +178,10 @@ def candidate_deck(name, condition, current, codes, copies=1, seed=None, history
 
 def simulate(folder, text):
     """Run one deck on one thread in its own folder and return the folder."""
-    folder.mkdir(parents=True, exist_ok=True)
-    init = kit.pdk_root() / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    if not init.exists():
-        raise StudyError(f"kit file missing: {init}")
-    shutil.copy(init, folder / ".spiceinit")
-    (folder / "run.sp").write_text(text)
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "-o", "run.log", "run.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True)
-    output = (folder / "run.log").read_text(errors="replace") if (folder / "run.log").exists() else ""
-    if result.returncode != 0 or "aborted" in output or "Timestep too small" in output:
-        raise StudyError(f"{folder.name}: ngspice failed: {(output + result.stderr).strip()[-400:]}")
+    try:
+        ngspice.run(folder, text)
+    except ngspice.RunError as error:
+        raise StudyError(str(error)) from None
     return folder
 
 

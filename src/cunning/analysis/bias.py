@@ -1,6 +1,5 @@
 """Reference trim and drift measure"""
 
-import argparse
 import math
 import sys
 
@@ -159,40 +158,21 @@ def measure(target, trials, chosen, current, held, startup_block, ramp_block, vd
     return [(name, float(value), row_notes) for name, value, row_notes in rows]
 
 
-def one_block(path, vectors):
-    blocks = delay.read_blocks(path, vectors)
-    if len(blocks) != 1:
-        raise WaveError(f"{path}: {len(blocks)} blocks, 1 expected")
-    return blocks[0]
+def measure_folder(folder, vdd):
+    """Rows of one run folder of the bias bench."""
+    target, trials, chosen, current, held = read_log(delay.read_text(folder / delay.LOG_FILE))
+    startup_block = delay.read_one_block(folder / STARTUP_FILE, STARTUP_VECTORS)
+    ramp_block = delay.read_one_block(folder / RAMP_FILE, RAMP_VECTORS)
+    try:
+        return measure(target, trials, chosen, current, held, startup_block, ramp_block, vdd)
+    except WaveError as error:
+        raise WaveError(f"{folder}: {error}") from None
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(
-        prog="python -m cunning.analysis.bias",
-        description="Measure the trim residual, the drift with the trim held and the start-up from the bias bench.",
-    )
-    parser.add_argument("--vdd", help="supply in volts, else SIGNOFF_VDD")
-    parser.add_argument("folder", nargs="?", help="run folder, else SIGNOFF_DIR")
-    arguments = parser.parse_args(argv)
-
-    try:
-        # Resolve the supply and the folder
-        vdd, folder = delay.run_inputs(arguments)
-
-        # Read and measure the run
-        target, trials, chosen, current, held = read_log(delay.read_text(folder / delay.LOG_FILE))
-        startup_block = one_block(folder / STARTUP_FILE, STARTUP_VECTORS)
-        ramp_block = one_block(folder / RAMP_FILE, RAMP_VECTORS)
-        try:
-            rows = measure(target, trials, chosen, current, held, startup_block, ramp_block, vdd)
-        except WaveError as error:
-            raise WaveError(f"{folder}: {error}") from None
-    except WaveError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 2
-
-    delay.print_rows(rows)
-    return 0
+    return delay.run_measure("python -m cunning.analysis.bias",
+                             "Measure the trim residual, the drift with the trim held and the start-up from the "
+                             "bias bench.", measure_folder, argv)
 
 
 if __name__ == "__main__":

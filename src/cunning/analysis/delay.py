@@ -348,35 +348,44 @@ def run_inputs(arguments):
     raise WaveError("no run folder, give FOLDER or set SIGNOFF_DIR")
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(
-        prog="python -m cunning.analysis.delay",
-        description="Measure the delay-line figures from the delay bench's log and waveforms.",
-    )
+def read_one_block(path, vectors=VECTORS):
+    """The single block of a wave file."""
+    blocks = read_blocks(path, vectors)
+    if len(blocks) != 1:
+        raise WaveError(f"{path}: {len(blocks)} blocks, 1 expected")
+    return blocks[0]
+
+
+def run_measure(prog, description, measure_folder, argv=None):
+    """Parse the command line, measure one run folder and print its figures; exit 2 on any WaveError."""
+    parser = argparse.ArgumentParser(prog=prog, description=description)
     parser.add_argument("--vdd", help="supply in volts, else SIGNOFF_VDD")
     parser.add_argument("folder", nargs="?", help="run folder, else SIGNOFF_DIR")
     arguments = parser.parse_args(argv)
-
     try:
-        # Resolve the supply and the folder
         vdd, folder = run_inputs(arguments)
-
-        # Read the run
-        target, nominal, trials, chosen = read_log(read_text(folder / LOG_FILE))
-        code_blocks = read_blocks(folder / WAVE_FILE)
-        history_blocks = read_blocks(folder / HISTORY_FILE)
-        if len(history_blocks) != 1:
-            raise WaveError(f"{folder / HISTORY_FILE}: {len(history_blocks)} blocks, 1 expected")
-        try:
-            rows = measure(code_blocks, history_blocks[0], target, nominal, trials, chosen, vdd)
-        except WaveError as error:
-            raise WaveError(f"{folder}: {error}") from None
+        rows = measure_folder(folder, vdd)
     except WaveError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
-
     print_rows(rows)
     return 0
+
+
+def measure_folder(folder, vdd):
+    """Rows of one run folder of the delay bench."""
+    target, nominal, trials, chosen = read_log(read_text(folder / LOG_FILE))
+    code_blocks = read_blocks(folder / WAVE_FILE)
+    history_block = read_one_block(folder / HISTORY_FILE)
+    try:
+        return measure(code_blocks, history_block, target, nominal, trials, chosen, vdd)
+    except WaveError as error:
+        raise WaveError(f"{folder}: {error}") from None
+
+
+def main(argv=None):
+    return run_measure("python -m cunning.analysis.delay",
+                       "Measure the delay-line figures from the delay bench's log and waveforms.", measure_folder, argv)
 
 
 if __name__ == "__main__":

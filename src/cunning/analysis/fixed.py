@@ -1,6 +1,5 @@
 """Fixed-delay measure"""
 
-import argparse
 import math
 import sys
 
@@ -150,35 +149,21 @@ def measure(code_blocks, fixed_block, target, trials, chosen, vdd):
     return [(name, float(value), row_notes) for name, value, row_notes in rows]
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(
-        prog="python -m cunning.analysis.fixed",
-        description="Measure T, 2T and their room within the reach of the line codes from the fixed bench.",
-    )
-    parser.add_argument("--vdd", help="supply in volts, else SIGNOFF_VDD")
-    parser.add_argument("folder", nargs="?", help="run folder, else SIGNOFF_DIR")
-    arguments = parser.parse_args(argv)
-
+def measure_folder(folder, vdd):
+    """Rows of one run folder of the fixed bench."""
+    target, _, trials, chosen = delay.read_log(delay.read_text(folder / delay.LOG_FILE))
+    code_blocks = delay.read_blocks(folder / CODES_FILE, CODE_VECTORS)
+    fixed_block = delay.read_one_block(folder / FIXED_FILE, FIXED_VECTORS)
     try:
-        # Resolve the supply and the folder
-        vdd, folder = delay.run_inputs(arguments)
-
-        # Read the run
-        target, _, trials, chosen = delay.read_log(delay.read_text(folder / delay.LOG_FILE))
-        code_blocks = delay.read_blocks(folder / CODES_FILE, CODE_VECTORS)
-        fixed_blocks = delay.read_blocks(folder / FIXED_FILE, FIXED_VECTORS)
-        if len(fixed_blocks) != 1:
-            raise WaveError(f"{folder / FIXED_FILE}: {len(fixed_blocks)} blocks, 1 expected")
-        try:
-            rows = measure(code_blocks, fixed_blocks[0], target, trials, chosen, vdd)
-        except WaveError as error:
-            raise WaveError(f"{folder}: {error}") from None
+        return measure(code_blocks, fixed_block, target, trials, chosen, vdd)
     except WaveError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 2
+        raise WaveError(f"{folder}: {error}") from None
 
-    delay.print_rows(rows)
-    return 0
+
+def main(argv=None):
+    return delay.run_measure("python -m cunning.analysis.fixed",
+                             "Measure T, 2T and their room within the reach of the line codes from the fixed bench.",
+                             measure_folder, argv)
 
 
 if __name__ == "__main__":

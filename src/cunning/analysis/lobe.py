@@ -8,7 +8,7 @@ import numpy as np
 
 from cunning.analysis.delay import (
     NUMBER, WaveError, check_trim, crossings, ladder_scale, print_rows, read_blocks, read_log,
-    read_text, run_inputs,
+    read_one_block, read_text, run_inputs,
 )
 
 MODES = ("lobe", "copies")
@@ -405,13 +405,6 @@ def measure_copies(block, codes, vdd):
         ("copy_width_err_ps", copy_error, []),
     ]
     return [(name, float(value), notes) for name, value, notes in rows]
-
-
-def read_one_block(path, vectors):
-    blocks = read_blocks(path, vectors)
-    if len(blocks) != 1:
-        raise WaveError(f"{path}: {len(blocks)} blocks, 1 expected")
-    return blocks[0]
 
 
 def measure_folder(mode, folder, vdd):
