@@ -101,7 +101,7 @@ def test_nearest_of_two_unequal_trials_in_both_orders(below, above, chosen):
 
 def test_an_untried_neighbour_fails():
     trials = [(15, TARGET * 0.8), (10, TARGET * 1.01), (11, TARGET * 0.97)]
-    with pytest.raises(delay.WaveError, match="code 9 beside"):
+    with pytest.raises(delay.WaveError, match="rung 9 beside"):
         figures(trials=trials, chosen=10)
 
 

@@ -252,6 +252,21 @@ def test_stage_chain_links_its_stages(count):
     assert all(dev.g == "vn" and dev.ng == 4 and dev.d == switch.s for dev, switch in zip(starve, switches))
 
 
+@pytest.mark.parametrize("fingers", [[4, 5], [5, 4]])
+def test_each_stage_takes_its_own_starve_fingers(fingers):
+    nmos, _ = primitives.edge_stages("MX", 2, dict(STAGE_SIZES, starve_fingers=fingers), STAGE_NETS, "")
+    starve = [dev for dev in nmos if "ST" in dev.name]
+    print([(dev.name, dev.w, dev.ng) for dev in starve])
+    assert [dev.ng for dev in starve] == fingers
+    assert [dev.w for dev in starve] == [float(count) for count in fingers]
+
+
+@pytest.mark.parametrize("fingers", [[4], [4, 5, 6]])
+def test_starve_fingers_for_another_stage_count_fail(fingers):
+    with pytest.raises(devices.DeviceError, match="starve finger counts"):
+        primitives.edge_stages("MX", 2, dict(STAGE_SIZES, starve_fingers=fingers), STAGE_NETS, "")
+
+
 def test_a_chain_of_no_stages_fails():
     with pytest.raises(devices.DeviceError):
         primitives.edge_stages("MX", 0, STAGE_SIZES, STAGE_NETS)

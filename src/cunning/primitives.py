@@ -148,8 +148,9 @@ def edge_stages(prefix, count, sizes, nets, net_prefix=None):
     and the starve device on nets['bias']; the falling input edge resets y through the PMOS.
     nets maps 'in', 'out', 'bias', 'high' and 'low', and may map 'taps' to {stage index: net} to name
     the outputs of inner stages. sizes maps 'starve_fingers' (one count, or one for each stage),
-    'starve_finger_w', 'starve_l', 'switch_w', 'reset_w', 'restore_p', 'restore_n' and 'short_l'. Inner nets are named y0, s0, x1
-    and so on after net_prefix, which defaults to the lower-case device prefix.
+    'starve_finger_w', 'starve_l', 'switch_w', 'reset_w', 'restore_p', 'restore_n' and 'short_l'.
+    Inner nets are named y0, s0, x1 and so on after net_prefix, which defaults to the lower-case
+    device prefix.
     """
     inner = prefix.lower() if net_prefix is None else net_prefix
     if count < 1:

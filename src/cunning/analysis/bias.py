@@ -13,7 +13,7 @@ RAMP_FILE = "ramp_wave.txt"
 STARTUP_VECTORS = ("v(pd)", "v(vref)")
 RAMP_VECTORS = ("v(vdd)", "v(vref)")
 
-TRIM_CODES = 32
+TRIM_CODES = delay.LADDER_RUNGS
 HELD_TEMPS = (-20.0, 27.0, 85.0)
 HELD_SUPPLIES = (1.14, 1.2, 1.26)
 
@@ -71,21 +71,17 @@ def read_log(text):
 
 
 def check_trim(trials, chosen, target):
-    """Return the chosen code's delay and its signed error in percent, after checking the deck's pick."""
+    """Return the chosen code's delay and its signed error in percent, after checking the deck's pick.
+
+    The 32 codes of bt are the 32 rungs of the delay bench's ladder, so its check of the pick serves.
+    """
     delays = {}
     for code, value in trials:
-        if not (math.isfinite(value) and value > 0):
-            raise WaveError(f"trial of code {code} has the delay {value}")
         if code in delays and abs(delays[code] - value) > 1e-15:
             raise WaveError(f"code {code} was tried twice with different delays")
         delays[code] = value
-    best = min(delays, key=lambda code: (abs(delays[code] / target - 1), code))
-    if chosen != best:
-        raise WaveError(f"deck chose code {chosen}, but code {best} of its trials is nearer the target")
-    for neighbour in (chosen - 1, chosen + 1):
-        if 0 <= neighbour < TRIM_CODES and neighbour not in delays:
-            raise WaveError(f"code {neighbour} beside the chosen code {chosen} was not tried")
-    return delays[chosen], (delays[chosen] / target - 1) * 100
+    _, error_pct = delay.check_trim(trials, chosen, target)
+    return delays[chosen], error_pct
 
 
 def drift(held, reference):
