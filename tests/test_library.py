@@ -323,3 +323,16 @@ def test_an_unknown_alignment_fails():
     cell = layout.Cell("probe", [], [], [], [layout.Group("n", [Mos("MN", "nmos", 1.0, 0.13, "y", "a", "vss", "vss")])], [group])
     with pytest.raises(layout.LayoutError, match="MNONE"):
         cell.place()
+
+
+@pytest.mark.parametrize("kind, w, l, ng, fails", [
+    ("nmos", 10.005, 1.0, 1, True), ("nmos", 10.0, 1.0, 1, False), ("pmos", 20.01, 1.0, 2, True),
+    ("pmos", 20.0, 1.0, 2, False), ("nmos", 1.0, 10.005, 1, True), ("pmos", 1.0, 10.0, 1, False),
+])
+def test_a_finger_over_the_kit_maximum_fails(kind, w, l, ng, fails):
+    print(kind, w, l, ng)
+    if fails:
+        with pytest.raises(devices.DeviceError, match="over the kit maximum"):
+            devices.check_size(kind, w, l, ng)
+    else:
+        devices.check_size(kind, w, l, ng)

@@ -100,14 +100,6 @@ def parser():
     return top
 
 
-def check_largest(kind, w, l):
-    """Refuse a width or length over the kit's largest, ahead of the grid check that huge values would fail."""
-    for value, what, rule in ((w, "width", f"{kind}_maxW"), (l, "length", f"{kind}_maxL")):
-        largest = kit.rule(rule)
-        if value > largest + 1e-9:
-            raise DeviceError(f"{kind} {what} {value:g} um is over the kit maximum {largest:g} um")
-
-
 def size_name(value):
     return f"{value:g}".replace(".", "p")
 
@@ -118,7 +110,6 @@ def checked_spec(args):
     if args.command in ("mirror", "pair"):
         if args.ring not in RINGS:
             raise DeviceError(f"unknown ring {args.ring!r}; known: {', '.join(RINGS)}")
-        check_largest(KIND[args.ring], args.w, args.l)
         devices.check_size(KIND[args.ring], args.w, args.l)
         spec.update(ring=args.ring, w=args.w, l=args.l, dummies=args.dummies)
     if args.command == "mirror":
@@ -131,7 +122,6 @@ def checked_spec(args):
     elif args.command == "idac":
         primitives.dac_order(args.bits)
         for w, l in ((args.unit_w, args.unit_l), (args.switch_w, args.switch_l)):
-            check_largest("nmos", w, l)
             devices.check_size("nmos", w, l)
         spec.update(bits=args.bits, unit_w=args.unit_w, unit_l=args.unit_l, switch_w=args.switch_w,
                     switch_l=args.switch_l, name=f"idac_{args.bits}b")

@@ -96,6 +96,12 @@ def check_size(kind, w, l, ng=1):
     if not isinstance(ng, int) or ng < 1:
         raise DeviceError(f"{kind} finger count {ng!r} is not a whole number of at least 1")
     w = w / ng
+
+    # Refuse a size over the kit's largest first, because a huge one would fail only as off the grid
+    for value, what, rule in ((w, "finger width", f"{kind}_maxW"), (l, "length", f"{kind}_maxL")):
+        largest = kit.rule(rule)
+        if value > largest + 1e-9:
+            raise DeviceError(f"{kind} {what} {value:g} um is over the kit maximum {largest:g} um")
     for value, what in ((w, "width"), (l, "length")):
         try:
             kit.um(value)
