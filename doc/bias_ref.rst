@@ -322,9 +322,14 @@ the same at every corner leaves at best 3.13 % of drift on this line, and
 an ideal current). The row therefore needs a change of the line, chiefly a
 smaller supply sensitivity at mos_ss, as well as the reference.
 
-The wake from ``pd`` takes 36 to 46 ns to bring ``vref`` within 1 mV, more
-than the 35 ns that ``buffer_settle`` allows the reference and the wake
-buffer together.
+The extracted cell takes 109, 91 and 146 ns from ``pd`` falling to bring
+``vref`` within 1 mV at mos_tt, mos_ss and mos_ff, and 45 to 158 ns in the
+cold runs (``signoff sim signoff/uwb_tx.toml bias`` of 2026-12-24, table in
+Layout and the extracted cell), far more than the 35 ns that
+``buffer_settle`` allows the reference and the wake buffer together. A
+pulse formed on ``vref`` as it stands 50 ns after ``pd`` falls is out of mask
+at mos_tt, mos_ss and mos_ff, whatever the wake buffer does, so the ``wake``
+row fails with this reference.
 
 No mismatch sample of the reference has been run.
 

@@ -53,10 +53,12 @@ First review
        tuning rejects a code where it is not zero.
      - ``overlap_ps`` is measured on the output devices' currents over the
        whole burst (``cunning.analysis.spectrum``, tested on ideal pulses).
-       The study finds 0 ps at mos_tt and mos_ff and 6.2 to 8.0 ps at mos_ss,
-       where the lobes are wider than the guard (``held_overlap`` in
-       ``signoff/pending``). The tuning that rejects such codes is not built
-       yet (``unbuilt:study:tuning``).
+       The pulse-shaping study's figures (0 ps at mos_tt and mos_ff) predate
+       the rebuilt ``pulse_gen``. ``tx_core`` on the lobe bench's codes
+       conducts both output devices together at mos_tt, mos_ss and mos_ff,
+       because ``driver_p`` has one inverter more than ``driver_n``
+       (``held_overlap`` in ``signoff/pending``). The tuning that rejects
+       such codes is not built yet (``unbuilt:study:tuning``).
    * - R4
      - One 4-bit line cannot span the long delays in small steps, the step
        grows as 1/I, and a long starved stage swallows a 100 ps pulse.
@@ -403,7 +405,7 @@ the tables.
      - high
      - Rebuilt (R30, R31): T is 246.4, 241.3 and 247.4 ps and 2T 489.1,
        497.9 and 478.7 ps at mos_tt, mos_ss and mos_ff, 11.0 ps of room
-       at the least.
+       at the least on the fixed bench, which has no path gates (P14).
      - ``fixed_reach``
    * - P8
      - At mos_ss the drivers' PMOS lobe came out 48 ps and the NMOS lobe
@@ -474,6 +476,13 @@ the tables.
        ``delay_line`` is the same cell, and DL4 is the only line inside
        ``pulse_gen``.
      - Not rerun here.
+   * - P14
+     - In ``tx_paths`` the path gates on ``t1`` and ``t2`` are slower than
+       the first.
+     - medium
+     - Open. With DL1 at 8, DL2 cannot reach 245 ps with a code to spare at
+       any corner.
+     - ``fixed_reach`` omits them.
 
 Delay reference
 ---------------

@@ -6,7 +6,9 @@ into its own ``pulse_gen``, which forms the PMOS lobe and the NMOS lobe of one
 mono-cycle from that edge. The second and third paths reach their pulse
 generators through the fixed delays T and 2T of ``delay_fixed``. Every line in
 both cells is built from the stage of ``delay_line`` and runs on the same
-``vbn``, so all of their delays scale together with the bias trim.
+``vbn``, so all of their delays scale together with the bias trim. ``data``
+must be low while ``pd`` is high, so that the ``in`` of every ``pulse_gen`` is
+low in power-down (see its port table).
 
 Fixed delays
 ------------
@@ -26,6 +28,13 @@ After the trim, T and 2T must lie where the codes of DL2 and DL3 still reach
 The fixed bench sweeps the reference line's codes on the trimmed current
 and prints that room as ``reach_margin_ps`` (row ``fixed_reach``, at least
 0 ps), with the codes that bring each spacing nearest its target.
+
+The room and the codes in the table are those of the fixed bench, which
+drives ``delay_fixed`` and the reference line from ideal edges and leaves out
+the path gates of ``tx_paths``. In the transmitter the second and third path
+gates, driven by the slow edges of ``t1`` and ``t2``, add more delay than the
+first, so with DL1 at 8 DL2 does not reach 245 ps with a code to spare at
+mos_tt, mos_ss and mos_ff.
 
 .. list-table:: Fixed delays after the trim (``signoff sim signoff/uwb_tx.toml fixed --samples 0`` of 2026-12-24; crossings with ``--at``)
    :header-rows: 1
@@ -138,7 +147,9 @@ from a source in saturation, and one restoring inverter follows the ramp.
      - Description
    * - in
      - input
-     - edge from DL1, DL2 or DL3
+     - edge from DL1, DL2 or DL3; must be low while ``pd`` is high, because
+       with it high the ramp node of ``DL5`` floats and the cell draws
+       current far over the ``pd_current`` row
    * - lp
      - output
      - PMOS lobe, high while the output PMOS is to conduct
